@@ -1,0 +1,42 @@
+PYTHON ?= python3
+CONFIG := signoff/modest_key.toml
+STIMULI := build/macro/stimulus.txt build/powerup/stimulus.txt build/leakage/stimulus.txt
+
+.PHONY: all macro setup stimuli tables test unit signoff pending clean
+
+all: macro
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+stimuli: $(STIMULI)
+
+$(STIMULI) &: benches/stimulus.py circuits/datasheet_skew.param
+	$(PYTHON) benches/stimulus.py build
+
+tables: build/tables/delay.csv
+
+build/tables/delay.csv: modest_key/tables.py
+	$(PYTHON) -m modest_key.tables build/tables
+
+# the whole macro at the typical corner: start-up word, mask and figures
+macro: setup stimuli
+	signoff sim $(CONFIG) macro --corner tt
+
+unit: setup stimuli
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup stimuli tables
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+"""Input vectors of the macro-level benches, and the schedules that their post scripts read.
+
+Usage: python3 benches/stimulus.py OUTDIR
+Writes OUTDIR/BENCH/stimulus.txt and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage.
+"""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+PERIOD_NS = 20.0
+DISCHARGE = 2
+PRESET = 3
+RELEASE = 5
+# VDDA_OK at the slowest corner, in cycles after PWR_EN; the clearing access and the reads follow it
+RAMP_CYCLES = 20
+# rows read through Q after each power-up: every row after the plain one, the first row after a skewed one
+PLAIN_READS = 16
+SKEWED_READS = 1
+READBACK_ROWS = 2
+IDLE = 15
+MODES = {"plain": 0b00, "toward_zero": 0b01, "toward_one": 0b10}
+PINS = (["clk", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
+        + ["pwr_en", "preset", "skew_mode0", "skew_mode1"] + [f"skew{i}" for i in range(4)] + ["ref_en"])
+
+
+def datasheet_code(root):
+    text = (Path(root) / "circuits" / "datasheet_skew.param").read_text()
+    return int(re.search(r"datasheet_skew\s*=\s*(\d+)", text)[1])
+
+
+def pattern(row):
+    """Checkerboard: every column holds both values, and every bit toggles between rows."""
+    return 0x5555 if row % 2 == 0 else 0xAAAA
+
+
+class Schedule:
+    def __init__(self):
+        self.cycles = []
+        self.state = dict.fromkeys(PINS, 0)
+        self.events = {"powerups": [], "writes": [], "readback": []}
+
+    def cycle(self, clock=True, **pins):
+        """One clock cycle; pins change at the falling edge before it, so they meet setup and hold."""
+        self.state.update(pins)
+        self.cycles.append(dict(self.state, clk=int(clock)))
+        return len(self.cycles) - 1
+
+    @staticmethod
+    def bus(name, width, value):
+        return {f"{name}{bit}": value >> bit & 1 for bit in range(width)}
+
+    def powerup(self, mode, code, reads=0, reference=None):
+        """Discharge, preset, release and ramp. With reads, CE stays high from PWR_EN on and the address steps
+        through the rows, so the macro's own hold logic picks the clearing access and the first read."""
+        skewed = mode != "plain" if reference is None else reference
+        for _ in range(DISCHARGE):
+            self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
+        preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed), **self.bus("skew_mode", 2, MODES[mode]),
+                            **self.bus("skew", 4, code))
+        for _ in range(PRESET - 1):
+            self.cycle(clock=bool(reads))
+        release = self.cycle(clock=bool(reads), preset=0)
+        for _ in range(RELEASE - 1):
+            self.cycle(clock=bool(reads))
+        ramp = len(self.cycles)
+        addresses = []
+        for number in range(RAMP_CYCLES + 1 + reads):
+            row = number % 16
+            addresses.append(row)
+            self.cycle(clock=bool(reads), pwr_en=1, ce=int(bool(reads)), **self.bus("a", 4, row))
+        self.events["powerups"].append({"mode": mode, "preset": preset, "release": release, "ramp": ramp,
+                                        "addresses": addresses, "reads": reads})
+
+    def write_and_read(self):
+        self.cycle(ref_en=0, **self.bus("skew_mode", 2, 0))
+        for row in range(READBACK_ROWS):
+            self.events["writes"].append(self.cycle(ce=1, we=1, **self.bus("a", 4, row), **self.bus("d", 16, pattern(row))))
+        for row in range(READBACK_ROWS):
+            self.events["readback"].append(self.cycle(ce=1, we=0, **self.bus("a", 4, row)))
+
+    def vectors(self):
+        """d_source lines: cycle n's clock rises at (n + 1) periods, and its inputs move half a period before."""
+        lines = ["* time " + " ".join(PINS), self.line(0.0, dict.fromkeys(PINS, 0))]
+        for number, state in enumerate(self.cycles):
+            lines.append(self.line((number + 0.5) * PERIOD_NS, dict(state, clk=0)))
+            lines.append(self.line((number + 1) * PERIOD_NS, state))
+        lines.append(self.line((len(self.cycles) + 0.5) * PERIOD_NS, dict(self.cycles[-1], clk=0, ce=0)))
+        return "\n".join(lines) + "\n"
+
+    @staticmethod
+    def line(time_ns, state):
+        return f"{time_ns * 1e-9:.4e} " + " ".join(f"{state[pin]}s" for pin in PINS)
+
+
+def macro(code):
+    """Plain power-up with every row read, a write and read-back, then the two skewed power-ups.
+
+    SKEW_MODE stays at 01 through the reads after the test toward 0, so the read current shows any skew switch
+    left on."""
+    schedule = Schedule()
+    schedule.powerup("plain", code, reads=PLAIN_READS)
+    schedule.write_and_read()
+    schedule.powerup("toward_zero", code, reads=SKEWED_READS)
+    schedule.powerup("toward_one", code, reads=SKEWED_READS)
+    schedule.cycle(ce=0)
+    return schedule
+
+
+def powerup(code):
+    """One power-up with no clock and no access, so the hold state keeps the bitlines on their skew switches; the
+    bench sets SKEW_MODE, SKEW and the temperature between runs."""
+    schedule = Schedule()
+    schedule.powerup("plain", code, reference=True)
+    return schedule
+
+
+def leakage(code):
+    """A plain power-up and its clearing access, then the clock stops with the array holding its start-up state."""
+    schedule = Schedule()
+    schedule.powerup("plain", code, reads=1)
+    schedule.cycle(ce=0)
+    for _ in range(IDLE):
+        schedule.cycle(clock=False)
+    return schedule
+
+
+def main(argv):
+    root = Path(__file__).resolve().parent.parent
+    code = datasheet_code(root)
+    for name, make in (("macro", macro), ("powerup", powerup), ("leakage", leakage)):
+        schedule = make(code)
+        out = Path(argv[1]) / name
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "stimulus.txt").write_text(schedule.vectors())
+        info = dict(schedule.events, period_ns=PERIOD_NS, cycles=len(schedule.cycles), code=code,
+                    patterns=[pattern(row) for row in range(16)], stop_ns=(len(schedule.cycles) + 1) * PERIOD_NS)
+        (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
+        print(f"{name}: {len(schedule.cycles)} cycles, {info['stop_ns']:.0f} ns, skew code {code}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,49 @@
+* modest-key column precharge, write and skew driver
+
+.subckt mk_precharge bl blb pre_n wen d bl_z bl_s blb_z blb_s vsk vz vdd vss
+
+* precharge
+* restores a fully written bitline well inside the 10 ns low phase
+xpbl bl pre_n vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpblb blb pre_n vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+* equaliser at half width, it only evens out what the precharge leaves
+xpeq bl pre_n blb vdd sg13_lv_pmos w=0.30u l=0.13u
+
+* write data latch, open while wen is low and shut for the write
+* it follows wen through two inverters, so it opens only after the write stacks are off, and d may move at the
+* falling clock edge while the wordline is still closing
+xwibn wenb wen vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwibp wenb wen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xwidn wend wenb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwidp wend wenb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xltn d wenb dx vss sg13_lv_nmos w=0.3u l=0.13u
+xltp d wend dx vdd sg13_lv_pmos w=0.3u l=0.13u
+* inverter, minimum, it drives one write gate and the keeper
+xldn d_n dx vss vss sg13_lv_nmos w=0.15u l=0.13u
+xldp d_n dx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* keeper, minimum, closed only while the input gate is shut
+xlkn dl d_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xlkp dl d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlfn dl wend dx vss sg13_lv_nmos w=0.15u l=0.13u
+xlfp dl wenb dx vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* write pull-downs
+* two in series at 5x the access width hold the written bitline near vss against the cell pull-up at sf
+* the wen device sits on the bitline, so data edges do not couple into it
+xnwbl bl wen wbl vss sg13_lv_nmos w=0.80u l=0.13u
+xndbl wbl d_n vss vss sg13_lv_nmos w=0.80u l=0.13u
+xnwblb blb wen wblb vss sg13_lv_nmos w=0.80u l=0.13u
+xndblb wblb dl vss vss sg13_lv_nmos w=0.80u l=0.13u
+
+* skew switches
+* minimum size for the least injected charge, and still a few kohm, far below what 40 ns of settling needs
+* all four are identical, so the vsk and vz sides of a column inject alike
+xnblz bl bl_z vz vss sg13_lv_nmos w=0.15u l=0.13u
+xnbls bl bl_s vsk vss sg13_lv_nmos w=0.15u l=0.13u
+xnblbz blb blb_z vz vss sg13_lv_nmos w=0.15u l=0.13u
+xnblbs blb blb_s vsk vss sg13_lv_nmos w=0.15u l=0.13u
+
+* estimated wire
+cbl bl vss 8f
+cblb blb vss 8f
+.ends

@@ -1,0 +1,1 @@
+"""modest-key: start-up model, mask scoring and sizing tables."""

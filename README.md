@@ -1,0 +1,58 @@
+# modest-key
+
+modest-key is a 256-bit SRAM macro on IHP SG13G2 whose power-up state is the identity key of a
+power-management chip. The 16 by 16 array of 6T cells sits on its own supply (VDDA) behind a slew-controlled PMOS
+header and is powered only for the microsecond that an authentication needs. Each cell's preference is measured
+in silicon: three power-ups (plain, skewed toward 0 and skewed toward 1 by a pin-selected fraction of VDD set on
+the cell nodes) mark the stable cells, so that the masked start-up error can stay at 1 % or less from -40 to
+85 C and 1.08 to 1.32 V with no fuzzy extractor.
+
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices. The macro is a first cut that
+works at the typical corner; the rows it does not meet yet, and the parts not built yet, are listed in
+`signoff/pending`.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────┬────────────────────────────┬──────────────┐
+       │              │                            │              │
+  ┌────┴────┐   ┌─────┴──────┐ VSK,VZ ┌────────────┴──────────────┴──┐
+  │mk_header│   │mk_skew_ref │───────▶│ 16 x mk_column                │
+  │ PWR_EN  │   │ rppd string│        │  mk_precharge (precharge,     │
+  └─┬──┬────┘   │ REF_EN SKEW│        │   write and skew driver)      │
+    │  │ VDDA   └────────────┘        │  16 x mk_bitcell on VDDA      │
+    │  └─────────────────────────────▶│  mk_sense (StrongARM, latch)  │──▶ Q[15:0]
+    │ VDDA_OK   WL[15:0]              └───────────────▲───────────────┘
+    │  ┌──────────┐──────────────────────────────────┘│ PRE_N WEN SAE skew switches
+    │  │mk_decoder│◀──────┐                            │
+    │  └──────────┘  ┌────┴────┐ CLK CE WE D[15:0] PRESET SKEW_MODE
+    └───────────────▶│ mk_ctrl │───────────────────────┘
+                     └─────────┘
+```
+
+## Tools
+
+The project needs ngspice (45), Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
+sign-off command installed on the design machine. `signoff` runs the benches at the corners of the locked
+limits and judges every figure; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the input vectors and runs the whole macro at the typical corner; prints the start-up word, the mask and the figures |
+| `make test` | runs the unit tests, then `signoff run signoff/modest_key.toml`, then prints `signoff/pending` |
+| `make tables` | gm/ID, gds, fT and inverter-delay tables of sg13_lv devices into `build/tables` |
+
+## Results
+
+RESULTS_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one block a file, and `datasheet_skew.param`, the datasheet skew code |
+| `benches/` | ngspice decks, their post scripts and the input-vector generator |
+| `modest_key/` | mask scoring, waveform readout, read and write margins, sizing tables |
+| `tests/` | unit tests, hand-made cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `doc/` | the design review and the design failures |
