@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
-STIMULI := build/macro/stimulus.txt build/powerup/stimulus.txt build/leakage/stimulus.txt
+STIMULI := build/macro/stimulus.inc build/powerup/stimulus.inc build/leakage/stimulus.inc
 
 .PHONY: all macro setup stimuli tables test unit signoff pending clean
 

@@ -1,7 +1,7 @@
 """Input vectors of the macro-level benches, and the schedules that their post scripts read.
 
 Usage: python3 benches/stimulus.py OUTDIR
-Writes OUTDIR/BENCH/stimulus.txt and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage.
+Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage.
 """
 
 import json
@@ -20,6 +20,8 @@ PLAIN_READS = 16
 SKEWED_READS = 1
 READBACK_ROWS = 2
 IDLE = 15
+# pins that the power-up benches set themselves between runs
+HELD = ["skew_mode0", "skew_mode1", "skew0", "skew1", "skew2", "skew3"]
 MODES = {"plain": 0b00, "toward_zero": 0b01, "toward_one": 0b10}
 PINS = (["clk", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
         + ["pwr_en", "preset", "skew_mode0", "skew_mode1"] + [f"skew{i}" for i in range(4)] + ["ref_en"])
@@ -67,7 +69,7 @@ class Schedule:
         ramp = len(self.cycles)
         addresses = []
         for number in range(RAMP_CYCLES + 1 + reads):
-            row = number % 16
+            row = number % 16 if reads else 0
             addresses.append(row)
             self.cycle(clock=bool(reads), pwr_en=1, ce=int(bool(reads)), **self.bus("a", 4, row))
         self.events["powerups"].append({"mode": mode, "preset": preset, "release": release, "ramp": ramp,
@@ -80,18 +82,27 @@ class Schedule:
         for row in range(READBACK_ROWS):
             self.events["readback"].append(self.cycle(ce=1, we=0, **self.bus("a", 4, row)))
 
-    def vectors(self):
-        """d_source lines: cycle n's clock rises at (n + 1) periods, and its inputs move half a period before."""
-        lines = ["* time " + " ".join(PINS), self.line(0.0, dict.fromkeys(PINS, 0))]
+    def sources(self, held=(), edge_ns=0.1):
+        """One PWL source a pin onto node PIN_a, in units of the deck's parameter level, with 100 ps edges; the
+        bench drives the held pins itself."""
+        times = [0.0]
+        states = [dict.fromkeys(PINS, 0)]
         for number, state in enumerate(self.cycles):
-            lines.append(self.line((number + 0.5) * PERIOD_NS, dict(state, clk=0)))
-            lines.append(self.line((number + 1) * PERIOD_NS, state))
-        lines.append(self.line((len(self.cycles) + 0.5) * PERIOD_NS, dict(self.cycles[-1], clk=0, ce=0)))
+            times += [(number + 0.5) * PERIOD_NS, (number + 1) * PERIOD_NS]
+            states += [dict(state, clk=0), state]
+        times.append((len(self.cycles) + 0.5) * PERIOD_NS)
+        states.append(dict(self.cycles[-1], clk=0, ce=0))
+        lines = []
+        for pin in [pin for pin in PINS if pin not in held]:
+            points, level = ["0 0"], 0
+            for time, state in zip(times, states):
+                if state[pin] != level:
+                    points.append(f"{time:.3f}n {level}*level")
+                    points.append(f"{time + edge_ns:.3f}n {state[pin]}*level")
+                    level = state[pin]
+            body = " ".join(point if point == "0 0" else point.split()[0] + " {" + point.split()[1] + "}" for point in points)
+            lines.append(f"v{pin} {pin}_a 0 pwl({body})")
         return "\n".join(lines) + "\n"
-
-    @staticmethod
-    def line(time_ns, state):
-        return f"{time_ns * 1e-9:.4e} " + " ".join(f"{state[pin]}s" for pin in PINS)
 
 
 def macro(code):
@@ -129,11 +140,12 @@ def leakage(code):
 def main(argv):
     root = Path(__file__).resolve().parent.parent
     code = datasheet_code(root)
+    held = {"powerup": HELD}
     for name, make in (("macro", macro), ("powerup", powerup), ("leakage", leakage)):
         schedule = make(code)
         out = Path(argv[1]) / name
         out.mkdir(parents=True, exist_ok=True)
-        (out / "stimulus.txt").write_text(schedule.vectors())
+        (out / "stimulus.inc").write_text(f"* input sources of the {name} bench, written by benches/stimulus.py\n" + schedule.sources(held.get(name, ())))
         info = dict(schedule.events, period_ns=PERIOD_NS, cycles=len(schedule.cycles), code=code,
                     patterns=[pattern(row) for row in range(16)], stop_ns=(len(schedule.cycles) + 1) * PERIOD_NS)
         (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
