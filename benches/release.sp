@@ -34,9 +34,15 @@ alterparam datasheet=0
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -48,9 +54,15 @@ alterparam datasheet=0
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -62,9 +74,15 @@ alterparam datasheet=1
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -76,9 +94,15 @@ alterparam datasheet=0
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -90,9 +114,15 @@ alterparam datasheet=0
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -104,9 +134,15 @@ alterparam datasheet=1
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
@@ -118,9 +154,15 @@ alterparam datasheet=0
 reset
 tran 1n 380n
 meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran d1 find v(xmacro.xcol0.xcell0.q,xmacro.xcol0.xcell0.qb) at=$&t_cross
-meas tran d2 find v(xmacro.xcol15.xcell15.q,xmacro.xcol15.xcell15.qb) at=$&t_cross
-meas tran d3 find v(xmacro.xcol7.xcell8.q,xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+let d1 = q1 - qb1
+meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+let d2 = q2 - qb2
+meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
 
