@@ -56,13 +56,15 @@ the bench or run that now covers it. A second reading of the plan added findings
      - serious
      - The access devices drawn at the pull-down's width halve the cell ratio; the tap units of the skew
        reference drawn at the wrong width double VSK.
-     - planted fault on read_noise_margin (built); the skew-reference fault waits for the model (pending)
+     - planted fault on read_noise_margin, built but not yet failing its row (the margin falls only to 109 mV);
+       the skew-reference fault waits for the model. Both are on the pending list
    * - 7
      - The CPU budget summed to 188 of 200 core-minutes on guessed run times.
      - serious
      - The first macro run at tt is timed and the budget table corrected from it; the macro bench is shortened
        first if the total goes over.
-     - per-run times of the whole signoff run, recorded in the README
+     - the first whole macro run at tt took 27.5 minutes for 2.36 us, about four times the plan's 7 minutes;
+       the bench was shortened first (see the design failures) and the overrun is on the pending list
    * - 8
      - When VDDA falls the high node of a cell stalls near the PMOS threshold, so a discharge alone does not
        clear the cell.

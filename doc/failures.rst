@@ -35,3 +35,37 @@ Bench variables lost between runs
    A control-section loop that kept its counters in ngspice vectors lost them when each run made a new plot,
    and ran only once. The release and stability benches set their cases with alterparam and reset, one block
    a case, and collect the results from the named plots.
+
+Write data overwritten at the falling clock edge
+   The bench moves D, A, CE and WE at the falling clock edge. Write enable and the wordline close 0.3 and 0.6 ns
+   after that edge at tt, so in the first whole macro run the write of row 0 (0x5555) took the next cycle's
+   data (0xAAAA) and row 0 read back as 0xFFFF. A write data latch in each column now follows wen through
+   two inverters. It shuts as the write starts and opens only after the write stacks are off.
+
+Input edges from XSPICE sources
+   With mismatch on, runs driven by d_source and dac_bridge stopped with 'timestep too small' exactly at an
+   input edge (50 ns, the rising PRESET). Plain PWL sources, written by the stimulus script, passed that edge.
+
+Macro runs with mismatch stop during the VDDA ramp
+   Open. Every macro and stability run with mismatch stops with 'timestep too small', mostly between 220 and
+   530 ns, while VDDA rises and the cells resolve; two runs stopped at the first clock edge near 21 ns. Gear
+   integration, rshunt and the dense solver each failed the same way. The array alone behind the header, with
+   mismatch, ramps to VDD cleanly, so the trouble lies in its interaction with the periphery. In the tt run
+   that stopped at 358 ns, VDDA had crawled from 0.35 V at 240 ns to only 0.52 V while the supply drew about
+   7 uA, so the header gate slewed far slower there than in its own bench. The cause is not found yet.
+
+Header ramp too fast at fs
+   Open. VDDA rises 10 to 90 % in 80.4 ns at fs, against at least 120 ns. The VDDA detector's NMOS is
+   relatively strong at fs and fires the boost pull-down early. A trial at fs alone gave 99 ns with the
+   detector NMOS at L = 10 um and 118 ns at 20 um. About 30 um, rerun at every corner, is the next step.
+
+Skew lost in the release bench
+   Open. When VDDA crosses 0.3 V the two nodes of every sampled cell are equal (40 to 104 mV of common mode)
+   in the skewed cases too, so the error against the skew target is 116 mV at tt. Whether the skew never reaches
+   the bitlines in that bench or is lost at release is not known yet.
+
+Planted fault on the access width does not fail its row
+   Open. Drawing the access devices at the pull-down's width lowers the worst read noise margin of the
+   Monte Carlo array only from 112.4 to 109.0 mV (fs, 85 C, 1.08 V), still above 80 mV. The margin of this
+   cell is far less sensitive to the cell ratio than the plan assumed. The fault stays in the configuration and
+   on the pending list, and the design is not weakened to make it fail.

@@ -44,29 +44,30 @@ limits and judges every figure; its last line is the verdict, and only `SIGNOFF 
 
 ## Results
 
-The figures below come from one `signoff run signoff/modest_key.toml` on a fresh clone on 2026-12-23 (its
-report is `build/signoff/modest_key/report.json`). Every figure is from the schematic with estimated wire loads;
-no layout is drawn yet. The verdict of that run was SIGNOFF FAIL only because its pending list did not yet match;
-the list now holds every miss.
+The figures below come from the last `signoff run signoff/modest_key.toml` of 2026-12-23, made on a fresh clone
+through `.ci/run`; it ended SIGNOFF OPEN, with every miss on the pending list. Every figure is from the schematic
+with estimated wire loads, since no layout is drawn yet.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | read noise margin, worst of 512 cells, 1.08 V, -40 and 85 C | 112.4 mV (fs, 85 C) | at least 80 mV | met at every corner |
 | write margin, worst of 512 cells, sf, 1.08 V | 251.7 mV (-40 C) | above 0 | met |
 | header turn-on, PWR_EN to VDDA at 10 % | 5.1 to 12.9 ns | at most 20 ns | met at every corner |
-| VDDA 10 to 90 % | 80.4 ns (fs) to 215.0 ns (sf) | 120 to 300 ns | missed at fs |
+| VDDA 10 to 90 % | 80.4 ns (fs) to 215.0 ns | 120 to 300 ns | missed at fs |
 | VDDA when VDDA_OK asserts | 0.99994·VDD or more | at least 0.95·VDD | met at every corner |
-| release skew error | 116.2 mV (tt) | at most 2.3 mV | missed |
-| whole macro, function, clock to read data, first word, read current | no figure | see the specification | ngspice stops in every mismatch run |
+| release skew error | 99.7 to 156.3 mV (tt, ss, ff) | at most 2.3 mV | missed |
+| whole macro: function, clock to read data, first word, read current | no figure | see the specification | ngspice stops in every run with mismatch |
 | stable cells that flip | no figure | at most 2 | ngspice stops in every run |
 | masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
 
-One whole macro run without mismatch at tt, with a stand-in header and the earlier input vectors, ran 2.36 us
-of the bench in 27.5 minutes of CPU. It read 58 uA during reads at 50 MHz (72 uA with SKEW_MODE left at 01 and
-the rppd string on) and showed a write-data hold race, since mended.
+The spec check of that run took 666 s on 8 cores, because every macro and stability run stopped early; a run in
+which they finish is expected to take about 450 core-minutes (see `signoff/pending`).
 
-The skew reference, from developer runs of its block bench at each corner (not part of CI), gives VSK within
-0.09 LSB of (c+1)·VDD/256 at every corner and about 12 uA of string current at tt.
+Earlier developer runs, not part of CI, give the rest. One whole macro run without mismatch at tt, with a
+stand-in header and the earlier input vectors, simulated 2.36 us in 27.5 minutes of CPU. It drew 58 uA during
+reads at 50 MHz (72 uA with SKEW_MODE left at 01 and the rppd string on) and showed a write-data hold race,
+since mended. The block bench of the skew reference gives VSK within 0.09 LSB of (c+1)·VDD/256 at every corner
+and about 12 uA of string current at tt.
 
 ## Files
 
