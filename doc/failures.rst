@@ -49,10 +49,14 @@ Input edges from XSPICE sources
 Macro runs with mismatch stop during the VDDA ramp
    Open. Every macro and stability run with mismatch stops with 'timestep too small', mostly between 220 and
    530 ns, while VDDA rises and the cells resolve; two runs stopped at the first clock edge near 21 ns. Gear
-   integration, rshunt and the dense solver each failed the same way. The array alone behind the header, with
-   mismatch, ramps to VDD cleanly, so the trouble lies in its interaction with the periphery. In the tt run
-   that stopped at 358 ns, VDDA had crawled from 0.35 V at 240 ns to only 0.52 V while the supply drew about
-   7 uA, so the header gate slewed far slower there than in its own bench. The cause is not found yet.
+   integration (also at reltol 1e-4 and with maxord 2), rshunt, itl4 = 100, xmu = 0.3, trtol = 1 and the dense
+   solver each failed the same way, and the dense solver failed at the operating point. Mismatch turned off in
+   the cells alone, or in the periphery alone, still failed. The array alone behind the header, with mismatch,
+   ramps to VDD cleanly. A raw dump of the tt run that stopped at 358 ns shows the decoder's address latches
+   and their enable alternating by about 0.1 V from one 2 ns time point to the next, with the clock net and the
+   supply current alternating in sign too. A maximum step of 0.2 ns carried that run past 420 ns, but in the
+   macro bench the same setting still stopped at 491 ns in sample 1 and at 54 ns in sample 2. The cause is not
+   found yet.
 
 Header ramp too fast at fs
    Open. VDDA rises 10 to 90 % in 80.4 ns at fs, against at least 120 ns. The VDDA detector's NMOS is
