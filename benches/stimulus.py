@@ -97,11 +97,9 @@ class Schedule:
             points, level = ["0 0"], 0
             for time, state in zip(times, states):
                 if state[pin] != level:
-                    points.append(f"{time:.3f}n {level}*level")
-                    points.append(f"{time + edge_ns:.3f}n {state[pin]}*level")
+                    points += [f"{time:.3f}n {{{level}*level}}", f"{time + edge_ns:.3f}n {{{state[pin]}*level}}"]
                     level = state[pin]
-            body = " ".join(point if point == "0 0" else point.split()[0] + " {" + point.split()[1] + "}" for point in points)
-            lines.append(f"v{pin} {pin}_a 0 pwl({body})")
+            lines.append(f"v{pin} {pin}_a 0 pwl({' '.join(points)})")
         return "\n".join(lines) + "\n"
 
 
