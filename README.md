@@ -7,9 +7,10 @@ in silicon: three power-ups (plain, skewed toward 0 and skewed toward 1 by a pin
 the cell nodes) mark the stable cells, so that the masked start-up error can stay at 1 % or less from -40 to
 85 C and 1.08 to 1.32 V with no fuzzy extractor.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices. The macro is a first cut that
-works at the typical corner; the rows it does not meet yet, and the parts not built yet, are listed in
-`signoff/pending`.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices. The macro is a first cut. Its
+block benches pass at the typical corner, but the whole macro has not yet finished a run with mismatch, because
+ngspice stops during the array's power-up (see `doc/failures.rst`). The rows not met yet, and the parts not built
+yet, are listed in `signoff/pending`.
 
 ## Block diagram
 
