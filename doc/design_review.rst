@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below names the case that failed, how serious it is, what changed, and
-the bench or run that now covers it. A second reading of the plan added findings 13 and 14.
+the bench or run that covers it. A second reading of the plan added findings 13 and 14. Every bench named here
+exists, but the macro and stability benches have not yet finished a run with mismatch, so their checks have
+produced no figure yet. `signoff/pending` records which rows are still open.
 
 .. list-table::
    :header-rows: 1
