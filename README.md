@@ -61,7 +61,7 @@ with estimated wire loads, since no layout is drawn yet.
 | stable cells that flip | no figure | at most 2 | ngspice stops in every run |
 | masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
 
-The spec check took 548 to 947 s on 8 cores in the whole runs of that day, because every macro and stability run stopped early; a run in
+The spec check took 538 to 947 s on 8 cores in the whole runs of that day, because every macro and stability run stopped early; a run in
 which they finish is expected to take about 450 core-minutes (see `signoff/pending`).
 
 Earlier developer runs, not part of CI, give the rest. One whole macro run without mismatch at tt, with a
