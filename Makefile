@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
 STIMULI := build/macro/stimulus.inc build/powerup/stimulus.inc build/leakage/stimulus.inc
 
-.PHONY: all macro setup stimuli tables test unit signoff pending clean
+.PHONY: all macro setup stimuli decks tables test unit signoff pending clean
 
 all: macro
 
@@ -16,6 +16,10 @@ stimuli: $(STIMULI)
 
 $(STIMULI) &: benches/stimulus.py circuits/datasheet_skew.param
 	$(PYTHON) benches/stimulus.py build
+
+# the repeated netlists, committed; tests/test_decks.py checks that they match
+decks:
+	$(PYTHON) benches/decks.py
 
 tables: build/tables/delay.csv
 

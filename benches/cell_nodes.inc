@@ -1,3 +1,4 @@
+* written by benches/decks.py; edit the generator, not this file
 * both nodes of every cell
 .save v(xmacro.xcol0.xcell0.q) v(xmacro.xcol0.xcell0.qb) v(xmacro.xcol0.xcell1.q) v(xmacro.xcol0.xcell1.qb) v(xmacro.xcol0.xcell2.q) v(xmacro.xcol0.xcell2.qb) v(xmacro.xcol0.xcell3.q) v(xmacro.xcol0.xcell3.qb) v(xmacro.xcol0.xcell4.q) v(xmacro.xcol0.xcell4.qb) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol0.xcell5.qb) v(xmacro.xcol0.xcell6.q) v(xmacro.xcol0.xcell6.qb) v(xmacro.xcol0.xcell7.q) v(xmacro.xcol0.xcell7.qb) v(xmacro.xcol0.xcell8.q) v(xmacro.xcol0.xcell8.qb) v(xmacro.xcol0.xcell9.q) v(xmacro.xcol0.xcell9.qb) v(xmacro.xcol0.xcell10.q) v(xmacro.xcol0.xcell10.qb) v(xmacro.xcol0.xcell11.q) v(xmacro.xcol0.xcell11.qb) v(xmacro.xcol0.xcell12.q) v(xmacro.xcol0.xcell12.qb) v(xmacro.xcol0.xcell13.q) v(xmacro.xcol0.xcell13.qb) v(xmacro.xcol0.xcell14.q) v(xmacro.xcol0.xcell14.qb) v(xmacro.xcol0.xcell15.q) v(xmacro.xcol0.xcell15.qb)
 .save v(xmacro.xcol1.xcell0.q) v(xmacro.xcol1.xcell0.qb) v(xmacro.xcol1.xcell1.q) v(xmacro.xcol1.xcell1.qb) v(xmacro.xcol1.xcell2.q) v(xmacro.xcol1.xcell2.qb) v(xmacro.xcol1.xcell3.q) v(xmacro.xcol1.xcell3.qb) v(xmacro.xcol1.xcell4.q) v(xmacro.xcol1.xcell4.qb) v(xmacro.xcol1.xcell5.q) v(xmacro.xcol1.xcell5.qb) v(xmacro.xcol1.xcell6.q) v(xmacro.xcol1.xcell6.qb) v(xmacro.xcol1.xcell7.q) v(xmacro.xcol1.xcell7.qb) v(xmacro.xcol1.xcell8.q) v(xmacro.xcol1.xcell8.qb) v(xmacro.xcol1.xcell9.q) v(xmacro.xcol1.xcell9.qb) v(xmacro.xcol1.xcell10.q) v(xmacro.xcol1.xcell10.qb) v(xmacro.xcol1.xcell11.q) v(xmacro.xcol1.xcell11.qb) v(xmacro.xcol1.xcell12.q) v(xmacro.xcol1.xcell12.qb) v(xmacro.xcol1.xcell13.q) v(xmacro.xcol1.xcell13.qb) v(xmacro.xcol1.xcell14.q) v(xmacro.xcol1.xcell14.qb) v(xmacro.xcol1.xcell15.q) v(xmacro.xcol1.xcell15.qb)

@@ -1,3 +1,4 @@
+* written by benches/decks.py; edit the generator, not this file
 .subckt mk_skew_ref ref_en skew0 skew1 skew2 skew3 vsk vz vdd vss
 
 * enable

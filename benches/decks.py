@@ -1,0 +1,155 @@
+"""Writes the repeated netlists: the 512-cell margin decks, the header bench's array, the cell-node saves of the
+macro-level benches and the rppd string of the skew reference.
+
+Usage: python3 benches/decks.py [ROOT]   (default: the project's root)
+Every file it writes says so in its first comment line; tests/test_decks.py checks that the committed copies match.
+"""
+
+import sys
+from pathlib import Path
+
+CELLS = 512
+ROWS = COLUMNS = 16
+UNITS = 256
+TAPS = 16
+MARK = "* written by benches/decks.py; edit the generator, not this file"
+
+
+def saves(names, command="save", per_line=32):
+    return [f"{command} " + " ".join(names[start:start + per_line]) for start in range(0, len(names), per_line)]
+
+
+def margin_deck(title, comment, left_bit, data):
+    """A DC sweep of CELLS broken-loop cells; each half draws its own mismatch."""
+    lines = [title, MARK, "", ".include circuits/mk_bitcell.sp", "", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vin in 0 0",
+             ""] + comment
+    for cell in range(CELLS):
+        lines += [f"xleft{cell} q{cell} in {left_bit} vdd vdd vss mk_bitcell_half",
+                  f"xright{cell} qb{cell} in vdd vdd vdd vss mk_bitcell_half"]
+    nodes = [node for cell in range(CELLS) for node in (f"q{cell}", f"qb{cell}")]
+    lines += ["", ".dc vin 0 {vdd} {vdd/270}", "", ".control"] + saves(nodes)
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} all", ".endc", "", ".end"]
+    return lines
+
+
+def rsnm():
+    return margin_deck("modest-key read noise margin of 512 cells, loop broken at both halves",
+                       ["* cell k is the pair q<k>, qb<k>, and each half draws its own mismatch"], "vdd", "rsnm.dat")
+
+
+def write_margin():
+    comment = ["* write noise margin: q is written to 0 with bl at vss and blb at vdd, and the margin is",
+               "* the smallest square between the two curves where q is above qb (negative if 1 still holds)",
+               "* a closed-loop bitline sweep is not used: a step that fails to converge restarts the operating",
+               "* point, which flips cells that still hold 1"]
+    return margin_deck("modest-key write margin of 512 cells, loop broken at both halves", comment, "vss",
+                       "write_margin.dat")
+
+
+def header_array():
+    """The header bench's load: 256 cells on one bitline pair, row 0 on wl0 and the rest closed."""
+    lines = [MARK, "* array"]
+    for row in range(ROWS):
+        wordline = "wl0" if row == 0 else "0"
+        lines += [f"xcell{row}_{column} bl blb {wordline} vdda 0 mk_bitcell" for column in range(COLUMNS)]
+    lines += ["", "* identical cells would sit at their metastable point through the whole ramp, which no real cell does.",
+              "* a 3 mv start offset of alternating sign stands in for mismatch."]
+    for row in range(ROWS):
+        lines += [f".ic v(xcell{row}_{column}.{'q' if column % 2 == 0 else 'qb'})=3m" for column in range(COLUMNS)]
+    return lines
+
+
+def cell_nodes():
+    lines = [MARK, "* both nodes of every cell"]
+    for column in range(COLUMNS):
+        nodes = [f"v(xmacro.xcol{column}.xcell{row}.{side})" for row in range(ROWS) for side in ("q", "qb")]
+        lines += saves(nodes, ".save", per_line=len(nodes))
+    return lines
+
+
+def skew_ref():
+    lines = [MARK, ".subckt mk_skew_ref ref_en skew0 skew1 skew2 skew3 vsk vz vdd vss", "",
+             "* enable",
+             "* minimum inverter, it drives only the enable and pull-down gates",
+             "xenp en_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+             "xenn en_b ref_en vss vss sg13_lv_nmos w=0.15u l=0.13u",
+             "* wide, so its on-resistance costs under 0.15 lsb of gain at code 15",
+             "xtop top en_b vdd vdd sg13_lv_pmos w=4u l=0.13u",
+             "* takes 0.5 pf of vsk to vss in a few ns while the string is off",
+             "xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u", "",
+             "* rppd string, unit 1 at vss",
+             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance"]
+    for unit in range(1, UNITS + 1):
+        low = "vss" if unit == 1 else f"t{unit - 1}"
+        high = "top" if unit == UNITS else f"t{unit}"
+        lines.append(f"xr{unit} {low} {high} vss rppd w=0.5e-6 l=0.5e-6")
+    lines += ["", "* tap switches, code c puts tap c+1 on vsk",
+              "* no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)"]
+    lines += [f"xtap{code} vsk sel{code} t{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]
+    lines += ["* twin of a tap switch, always on, so vz sees the same switch as vsk",
+              "xtwin vz vdd vss vss sg13_lv_nmos w=0.5u l=0.13u",
+              "* estimated wire", "cvsk vsk vss 20f", "* estimated wire", "cvz vz vss 20f", "",
+              "* static decode at minimum size, since a code has 40 ns to settle", "", "* code complements"]
+    for bit in range(4):
+        lines += [f"xb{bit}p skew{bit}_b skew{bit} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xb{bit}n skew{bit}_b skew{bit} vss vss sg13_lv_nmos w=0.15u l=0.13u"]
+
+    def level(bit, value):
+        return f"skew{bit}" if value else f"skew{bit}_b"
+
+    lines += ["", "* low predecode, gated by ref_en so that every tap switch opens while the string is off",
+              "* nand3 stacks at 3x the inverter width"]
+    for low in range(4):
+        inputs = [("a", "ref_en"), ("b", level(1, low >> 1)), ("c", level(0, low & 1))]
+        lines += [f"xl{name}{low}p low{low}_b {gate} vdd vdd sg13_lv_pmos w=0.3u l=0.13u" for name, gate in inputs]
+        lines += [f"xla{low}n low{low}_b ref_en low{low}_x vss sg13_lv_nmos w=0.45u l=0.13u",
+                  f"xlb{low}n low{low}_x {inputs[1][1]} low{low}_y vss sg13_lv_nmos w=0.45u l=0.13u",
+                  f"xlc{low}n low{low}_y {inputs[2][1]} vss vss sg13_lv_nmos w=0.45u l=0.13u",
+                  f"xli{low}p low{low} low{low}_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xli{low}n low{low} low{low}_b vss vss sg13_lv_nmos w=0.15u l=0.13u"]
+    lines += ["", "* high predecode", "* nand2 stacks at 2x the inverter width"]
+    for high in range(4):
+        first, second = level(3, high >> 1), level(2, high & 1)
+        lines += [f"xha{high}p high{high}_b {first} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xhb{high}p high{high}_b {second} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xha{high}n high{high}_b {first} high{high}_x vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"xhb{high}n high{high}_x {second} vss vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"xhi{high}p high{high} high{high}_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xhi{high}n high{high} high{high}_b vss vss sg13_lv_nmos w=0.15u l=0.13u"]
+    lines += ["", "* tap selects", "* nand2 stacks at 2x the inverter width"]
+    for code in range(TAPS):
+        low, high = f"low{code % 4}", f"high{code // 4}"
+        lines += [f"xsa{code}p sel{code}_b {low} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xsb{code}p sel{code}_b {high} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xsa{code}n sel{code}_b {low} sel{code}_x vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"xsb{code}n sel{code}_x {high} vss vss sg13_lv_nmos w=0.3u l=0.13u",
+                  f"xsi{code}p sel{code} sel{code}_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+                  f"xsi{code}n sel{code} sel{code}_b vss vss sg13_lv_nmos w=0.15u l=0.13u"]
+    lines.append(".ends")
+    return lines
+
+
+DECKS = {
+    "benches/rsnm.sp": rsnm,
+    "benches/write_margin.sp": write_margin,
+    "benches/header_array.inc": header_array,
+    "benches/cell_nodes.inc": cell_nodes,
+    "circuits/mk_skew_ref.sp": skew_ref,
+}
+
+
+def render(name):
+    return "\n".join(DECKS[name]()) + "\n"
+
+
+def main(argv):
+    root = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent
+    for name in DECKS:
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render(name))
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
