@@ -10,7 +10,7 @@ vio vio 0 {vdd}
 
 .include benches/macro_fixture.inc
 
-.tran 2n 2360n
+.tran 2n 2360n 0 0.5n
 
 * what the post script reads
 .include benches/cell_nodes.inc
