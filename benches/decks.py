@@ -59,10 +59,10 @@ def header_array():
     return lines
 
 
-def cell_nodes():
+def cell_nodes(top):
     lines = [MARK, "* both nodes of every cell"]
     for column in range(COLUMNS):
-        nodes = [f"v(xmacro.xcol{column}.xcell{row}.{side})" for row in range(ROWS) for side in ("q", "qb")]
+        nodes = [f"v({top}.xcol{column}.xcell{row}.{side})" for row in range(ROWS) for side in ("q", "qb")]
         lines += saves(nodes, ".save", per_line=len(nodes))
     return lines
 
@@ -133,7 +133,8 @@ DECKS = {
     "benches/rsnm.sp": rsnm,
     "benches/write_margin.sp": write_margin,
     "benches/header_array.inc": header_array,
-    "benches/cell_nodes.inc": cell_nodes,
+    "benches/cell_nodes.inc": lambda: cell_nodes("xmacro.xarray"),
+    "benches/array_nodes.inc": lambda: cell_nodes("xarray"),
     "circuits/mk_skew_ref.sp": skew_ref,
 }
 

@@ -11,13 +11,13 @@ vio vio 0 {vdd}
 .include benches/macro_fixture.inc
 
 .tran 2n 980n
-.save i(vdd) v(xmacro.vdda)
+.save i(vdd) v(xmacro.xarray.vdda)
 
 .control
 run
 meas tran i_avg avg i(vdd) from=760n to=960n
 let i_retention_na = -i_avg*1e9
-meas tran vdda_hold find v(xmacro.vdda) at=960n
+meas tran vdda_hold find v(xmacro.xarray.vdda) at=960n
 print i_retention_na vdda_hold
 .endc
 .end

@@ -1,5 +1,6 @@
 * the macro as its pins see it: kit buffers in front, 10 fF on each output
 .include circuits/mk_macro.sp
+.include circuits/mk_array.sp
 .include circuits/mk_column.sp
 
 * each pin through a kit buffer

@@ -22,8 +22,8 @@ vtarget target 0 {vdd*(mode1-mode0)*(code+1)/256}
 
 .include benches/macro_fixture.inc
 
-.save v(vdd) v(xmacro.vdda) v(target) v(xmacro.xcol0.xcell0.q) v(xmacro.xcol0.xcell0.qb) v(xmacro.xcol15.xcell15.q) v(xmacro.xcol15.xcell15.qb)
-+ v(xmacro.xcol7.xcell8.q) v(xmacro.xcol7.xcell8.qb)
+.save v(vdd) v(xmacro.xarray.vdda) v(target) v(xmacro.xarray.xcol0.xcell0.q) v(xmacro.xarray.xcol0.xcell0.qb) v(xmacro.xarray.xcol15.xcell15.q) v(xmacro.xarray.xcol15.xcell15.qb)
++ v(xmacro.xarray.xcol7.xcell8.q) v(xmacro.xarray.xcol7.xcell8.qb)
 
 .control
 * plain
@@ -33,15 +33,15 @@ alterparam fixed=0
 alterparam datasheet=0
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -53,15 +53,15 @@ alterparam fixed=0
 alterparam datasheet=0
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -73,15 +73,15 @@ alterparam fixed=0
 alterparam datasheet=1
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -93,15 +93,15 @@ alterparam fixed=15
 alterparam datasheet=0
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -113,15 +113,15 @@ alterparam fixed=0
 alterparam datasheet=0
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -133,15 +133,15 @@ alterparam fixed=0
 alterparam datasheet=1
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))
@@ -153,15 +153,15 @@ alterparam fixed=15
 alterparam datasheet=0
 reset
 tran 1n 380n
-meas tran t_cross when v(xmacro.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xcol0.xcell0.qb) at=$&t_cross
+meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
+meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
+meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
 let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xcol15.xcell15.qb) at=$&t_cross
+meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
+meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
 let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xcol7.xcell8.qb) at=$&t_cross
+meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
+meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
 let d3 = q3 - qb3
 compose diffs values $&d1 $&d2 $&d3
 let err = vecmax(abs(diffs - v(target)[0]))

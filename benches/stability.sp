@@ -25,7 +25,7 @@ vskew3 skew3_a 0 {supply*floor(datasheet_skew/8)}
 
 .tran 10n 640n
 .include benches/cell_nodes.inc
-.save v(xmacro.vdda) v(xmacro.vsk)
+.save v(xmacro.xarray.vdda) v(xmacro.xarray.vsk)
 
 .control
 set wr_singlescale
@@ -34,7 +34,7 @@ set wr_vecnames
 * enrollment at 27 C and 1.20 V
 option temp=27
 run
-meas tran vsk_v find v(xmacro.vsk) at=200n
+meas tran vsk_v find v(xmacro.xarray.vsk) at=200n
 let vsk_mv = vsk_v*1e3
 print vsk_mv
 linearize

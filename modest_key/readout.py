@@ -61,17 +61,22 @@ class Waveforms:
         return values[index] + (values[index + 1] - values[index]) * (time - start) / (end - start)
 
 
-def node(column, row, side):
-    return f"v(xmacro.xcol{column}.xcell{row}.{side})"
+MACRO = "xmacro.xarray"
+ARRAY = "xarray"
 
 
-def cell_states(waves, time, vdd):
+def node(column, row, side, top=MACRO):
+    """A cell node, under the array core of the macro bench or of an array bench."""
+    return f"v({top}.xcol{column}.xcell{row}.{side})"
+
+
+def cell_states(waves, time, vdd, top=MACRO):
     """Start-up value of every cell at a time, and the cells whose nodes are not near opposite rails."""
     values, off_rail = [], []
     for row in range(mask.ROWS):
         values.append([])
         for column in range(mask.COLUMNS):
-            difference = waves.at(node(column, row, "q"), time) - waves.at(node(column, row, "qb"), time)
+            difference = waves.at(node(column, row, "q", top), time) - waves.at(node(column, row, "qb", top), time)
             values[-1].append(int(difference > 0))
             if abs(difference) < 0.8 * vdd:
                 off_rail.append((row, column))
@@ -113,7 +118,7 @@ def evaluate(waves, schedule, vdd, clock_to_data):
             continue
         edge = clock_edge(schedule, fired[0])
         first_word.append(edge + clock_to_data - (powerup["ramp"] + 0.5) * period)
-        ratio = waves.at("xmacro.vdda", edge) / vdd
+        ratio = waves.at(f"{MACRO}.vdda", edge) / vdd
         vdda_ratio.append(ratio)
         figures["late_reads"] += ratio < 0.95
         states, off_rail = cell_states(waves, edge - 1e-9, vdd)

@@ -76,12 +76,12 @@ class Run:
             cycle = int(t / PERIOD) - 1
             active = self.reading(cycle) is not None and t - (cycle + 1) * PERIOD < PERIOD / 2
             sae.append(VDD if active else 0.0)
-        columns["v(xmacro.vdda)"], columns["v(xmacro.sae)"] = vdda, sae
+        columns["v(xmacro.xarray.vdda)"], columns["v(xmacro.sae)"] = vdda, sae
         for row in range(16):
             for column in range(16):
                 q = [self.cell(t, row, column) * VDD for t in time]
-                columns[f"v(xmacro.xcol{column}.xcell{row}.q)"] = q
-                columns[f"v(xmacro.xcol{column}.xcell{row}.qb)"] = [VDD - value for value in q]
+                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}.q)"] = q
+                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}.qb)"] = [VDD - value for value in q]
         for column in range(16):
             columns[f"v(q{column})"] = [self.output(t, column) * VDD for t in time]
         return columns
