@@ -21,9 +21,11 @@ $(STIMULI) &: benches/stimulus.py circuits/datasheet_skew.param
 decks:
 	$(PYTHON) benches/decks.py
 
-tables: build/tables/delay.csv
+TABLES := build/tables/delay.csv $(foreach corner,tt ss ff sf fs,build/tables/id_$(corner).csv)
 
-build/tables/delay.csv: modest_key/tables.py
+tables: $(TABLES)
+
+$(TABLES) &: modest_key/tables.py signoff/modest_key.limits.toml
 	$(PYTHON) -m modest_key.tables build/tables
 
 # the whole macro at the typical corner: start-up word, mask and figures

@@ -2,8 +2,10 @@
 
 Usage: python3 -m modest_key.tables OUTDIR
 
-Writes OUTDIR/gmid_CORNER_DEVICE.csv (against VGS at VDS = VDD/2, W = 1 um, a few lengths) and
-OUTDIR/delay.csv (a minimum inverter into a fan-out of four and into 10 fF, at tt, ss and ff).
+Writes OUTDIR/gmid_CORNER_DEVICE.csv (against VGS at VDS = VDD/2, W = 1 um, a few lengths),
+OUTDIR/delay.csv (a minimum inverter into a fan-out of four and into 10 fF, at tt, ss and ff) and
+OUTDIR/id_CORNER.csv (drain current by width and length at |VGS| = |VDS| = VDD, and the off current
+at VGS = 0 at the corner's temperature and at 85 C, at every corner of the limits file).
 """
 
 import csv
@@ -12,19 +14,47 @@ import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
-LENGTHS_UM = [0.13, 0.2, 0.5, 1.0, 2.0]
-VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
-TEMP = {"tt": 27, "ss": -40, "ff": 85}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff/modest_key.limits.toml"
+LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
 STEP = 0.02
+GMID_CORNERS = ["tt", "ss", "ff"]
+
+ID_WIDTHS_UM = [0.15, 0.2, 0.3, 0.4, 0.45, 0.6, 0.8, 1.0, 1.6, 2.0]
+ID_LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0]
+HOT = 85
 DEVICES = {"nmos": ("sg13_lv_nmos", 1), "pmos": ("sg13_lv_pmos", -1)}
 OPERATING_POINT = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth"]
 
 
+def read_corners(path=LIMITS):
+    """Process, supply and temperature of every [[corner]] of a limits file, by name."""
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    corners = {}
+    for corner in limits.get("corner", []):
+        try:
+            corners[corner["name"]] = (corner["process"], float(corner["vdd"]), float(corner["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path}: corner {corner.get('name', '?')} lacks process, vdd or temp") from error
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+CORNERS = read_corners()
+VDD = {name: vdd for name, (_, vdd, _) in CORNERS.items()}
+TEMP = {name: temp for name, (_, _, temp) in CORNERS.items()}
+
+
 def models(corner):
     folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
-    return f".lib {folder}/cornerMOSlv.lib mos_{corner}\n"
+    return f".lib {folder}/cornerMOSlv.lib mos_{CORNERS[corner][0]}\n"
 
 
 def spiceinit(folder):
@@ -99,12 +129,93 @@ def inverter_delay(corner, load, folder):
     raise RuntimeError(f"no delay at {corner}, {load}")
 
 
+def id_deck(corner):
+    """One op at the corner's temperature and one at 85 C; every device has its own drain source."""
+    vdd = VDD[corner]
+    lines = [f"drain current by width and length\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    names = []
+    for device, (name, sign) in DEVICES.items():
+        source, on_gate = ("0", "vdd") if sign > 0 else ("vdd", "0")
+        drain = "vdd" if sign > 0 else "0"
+        for width in ID_WIDTHS_UM:
+            for length in ID_LENGTHS_UM:
+                for state, gate in (("on", on_gate), ("off", source)):
+                    index = len(names)
+                    lines.append(f"v{index} d{index} {drain} 0")
+                    lines.append(f"xm{index} d{index} {gate} {source} {source} {name} w={width}u l={length}u")
+                    names.append((device, width, length, state))
+    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
+              for start in range(0, len(names), 20)]
+    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
+               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
+
+
+def parse_currents(text, count):
+    """Branch currents in amperes of v0 .. v<count-1>, from the corner op and then the 85 C op.
+
+    Returns two lists of magnitudes. Fails when a current is missing, repeated or not a number.
+    """
+    parts = text.split("corner_done")
+    if len(parts) != 2 or "hot_done" not in parts[1]:
+        raise ValueError("the op output lacks its corner or 85 C part")
+    results = []
+    for part in (parts[0], parts[1].split("hot_done")[0]):
+        found = {}
+        for line in part.splitlines():
+            words = line.split("=")
+            if len(words) != 2 or not words[0].strip().endswith("#branch"):
+                continue
+            name = words[0].strip()
+            try:
+                index = int(name[1:-len("#branch")])
+                value = float(words[1])
+            except ValueError as error:
+                raise ValueError(f"unreadable current: {line.strip()}") from error
+            if index in found or not math.isfinite(value):
+                raise ValueError(f"current {name} repeated or not finite")
+            found[index] = abs(value)
+        missing = [index for index in range(count) if index not in found]
+        if missing:
+            raise ValueError(f"{len(missing)} currents missing, first v{missing[0]}")
+        results.append([found[index] for index in range(count)])
+    return results
+
+
+def significant(value):
+    return float(f"{value:.4g}")
+
+
+def id_rows(names, corner_currents, hot_currents):
+    """Rows of id_CORNER.csv: on current in uA and uA/um, off current in nA/um at the corner and at 85 C."""
+    table = {}
+    for (device, width, length, state), current, hot in zip(names, corner_currents, hot_currents):
+        row = table.setdefault((device, width, length), {"device": device, "w_um": width, "l_um": length})
+        if state == "on":
+            row["id_ua"] = significant(current * 1e6)
+            row["id_ua_um"] = significant(current * 1e6 / width)
+        else:
+            row["ioff_na_um"] = significant(current * 1e9 / width)
+            row[f"ioff_{HOT}c_na_um"] = significant(hot * 1e9 / width)
+    columns = ["device", "w_um", "l_um", "id_ua", "id_ua_um", "ioff_na_um", f"ioff_{HOT}c_na_um"]
+    rows = list(table.values())
+    if any(set(row) != set(columns) for row in rows):
+        raise ValueError("a device lacks its on or off current")
+    return columns, rows
+
+
+def drain_currents(corner, folder):
+    deck, names = id_deck(corner)
+    corner_currents, hot_currents = parse_currents(ngspice(deck, folder), len(names))
+    return id_rows(names, corner_currents, hot_currents)
+
+
 def main(argv):
     out = Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
         spiceinit(folder)
-        for corner in VDD:
+        for corner in GMID_CORNERS:
             for device in DEVICES:
                 with open(out / f"gmid_{corner}_{device}.csv", "w", newline="") as stream:
                     writer = None
@@ -118,9 +229,15 @@ def main(argv):
         with open(out / "delay.csv", "w", newline="") as stream:
             writer = csv.writer(stream)
             writer.writerow(["corner", "vdd", "temp", "fo4_ps", "c10f_ps"])
-            for corner in VDD:
+            for corner in GMID_CORNERS:
                 writer.writerow([corner, VDD[corner], TEMP[corner],
                                  round(inverter_delay(corner, "fo4", folder), 2), round(inverter_delay(corner, "10f", folder), 2)])
+        for corner in CORNERS:
+            columns, rows = drain_currents(corner, folder)
+            with open(out / f"id_{corner}.csv", "w", newline="") as stream:
+                writer = csv.DictWriter(stream, columns)
+                writer.writeheader()
+                writer.writerows(rows)
     print(f"tables in {out}")
 
 
