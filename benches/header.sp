@@ -18,17 +18,17 @@ xbblb blb bl_src vdd 0 sg13g2_buf_1
 vwl wl_src 0 pulse(0 {vdd} 700n 0.1n 0.1n 10n 20n 14)
 xbwl wl0 wl_src vdd 0 sg13g2_buf_1
 
-xhdr pwr_en vdda vdda_ok vdd_hdr 0 mk_header
+* array supply apart, so the header's own current is vhdr less vout
+vout vdda_hdr vdda 0
+xhdr pwr_en vdda_hdr vdda_ok vdd_hdr 0 mk_header
 * next stage and its wire
 cok vdda_ok 0 20f
 
 .include benches/header_array.inc
 
-.option method=gear reltol=1e-4
-
 .control
-save v(vdd) v(pwr_en) v(vdda) v(vdda_ok) i(vhdr)
-tran 0.2n 1060n
+save v(vdd) v(pwr_en) v(vdda) v(vdda_ok) i(vhdr) i(vout)
+tran 0.2n 1100n 0 0.5n
 let vd = v(vdd)[0]
 let half = vd/2
 let v10 = 0.1*vd
@@ -43,6 +43,11 @@ meas tran vdda_ok_v find v(vdda) at=$&tok_abs
 meas tran ipeak max i(vhdr) from=20n to=1000n
 meas tran vhold min v(vdda) from=$&tok_abs to=1000n
 meas tran tdis trig v(pwr_en) val=$&half fall=1 targ v(vdda) val=0.05 fall=1
+* static current after the ramp, before the bitlines rise, and after the discharge
+* with pwr_en low the array's own discharge flows back through the clamp, so only vhdr counts then
+let iown = i(vhdr) - i(vout)
+meas tran istatic avg iown from=550n to=650n
+meas tran ioff avg i(vhdr) from=1060n to=1100n
 let t_on_ns = t10*1e9
 let t_vdda_90_ns = t90*1e9
 let t_vdda_99_ns = t99*1e9
@@ -52,6 +57,8 @@ let vdda_at_ok = vdda_ok_v/vd
 let vdda_hold_min = vhold/vd
 let i_header_peak_ma = ipeak*1e3
 let t_discharge_ns = tdis*1e9
-print t_on_ns t_vdda_90_ns t_vdda_99_ns t_ramp_ns t_vdda_ok_ns vdda_at_ok vdda_hold_min i_header_peak_ma t_discharge_ns
+let i_header_static_na = istatic*1e9
+let i_header_off_na = ioff*1e9
+print t_on_ns t_vdda_90_ns t_vdda_99_ns t_ramp_ns t_vdda_ok_ns vdda_at_ok vdda_hold_min i_header_peak_ma t_discharge_ns i_header_static_na i_header_off_na
 .endc
 .end

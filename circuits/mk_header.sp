@@ -2,65 +2,112 @@
 
 * enable buffer
 * small first stage, light load on pwr_en
-xenbp en_b pwr_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xenbp en_b pwr_en vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xenbn en_b pwr_en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * drives the hold device, the pulse gate and the delay chain
 xenp en en_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xenn en en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * delay chain
-* long devices stretch the clamp pulse to about 11 ns, so the gate reaches the clamp even at ss.
+* long devices set the pull-down pulse to about 9 ns, which brings the gate to the replica level even at ss.
 * the first stage also turns the vdda clamp on, after the hold device has taken the switch gate up.
+* stages 2 and 4 only act at power-down, so their nmos are short: long nmos leak several na at ff, 85 c.
 xd1p late1 en vdd vdd sg13_lv_pmos w=0.3u l=3u
 xd1n late1 en vss vss sg13_lv_nmos w=0.15u l=3u
-* long for delay
 xd2p late2 late1 vdd vdd sg13_lv_pmos w=0.3u l=3u
-xd2n late2 late1 vss vss sg13_lv_nmos w=0.15u l=3u
-* long for delay
+xd2n late2 late1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xd3p late3 late2 vdd vdd sg13_lv_pmos w=0.3u l=3u
 xd3n late3 late2 vss vss sg13_lv_nmos w=0.15u l=3u
-* long for delay
 xd4p late4 late3 vdd vdd sg13_lv_pmos w=0.3u l=3u
-xd4n late4 late3 vss vss sg13_lv_nmos w=0.15u l=3u
-* long for delay
-xd5p late_b late4 vdd vdd sg13_lv_pmos w=0.3u l=3u
-xd5n late_b late4 vss vss sg13_lv_nmos w=0.15u l=3u
+xd4n late4 late3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* clamp pulse
-* nand2, stack at twice the inverter width
-xpa pulse_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb pulse_b late_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpc pulse_b en pulse_x vss sg13_lv_nmos w=0.3u l=0.13u
-xpd pulse_x late_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-* small inverter, it drives only the fast pull-down gate
-xpip pulse pulse_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpin pulse pulse_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* pull-down pulse
+* nor of en_b and late4, high from pwr_en until the chain has passed
+xpa pulse_x en_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb pulse late4 pulse_x vdd sg13_lv_pmos w=0.6u l=0.13u
+xpc pulse en_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd pulse late4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * switch gate drive
 * holds the gate at vdd while off and turns the switch off within a few ns
-xhold gate en vdd vdd sg13_lv_pmos w=2u l=0.13u
-* pulls the gate to the clamp in about 5 ns; the switch then mirrors its 10 ua and lifts vdda past 10%
+xhold gate en vdd vdd sg13_lv_pmos w=1u l=0.18u
+* pulls the gate to the replica level in about 5 ns; the switch then carries twice its 10 ua and lifts vdda past 10 %
 xfast gate pulse vss vss sg13_lv_nmos w=0.15u l=2u
-* full-size replica of the switch, so the switch carries the pulse current at the clamp and no more
-xrep rep gate vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16
-* makes the replica a diode during the pulse only, so the gate can fall below the clamp afterwards
-xrepsw gate pulse_b rep vdd sg13_lv_pmos w=2u l=0.13u
-* weak pull-down, about 50 na into the switch's gate-drain capacitance, sets the ramp rate.
-* it has no enable, because an enable's channel charge kicks the gate. it draws 50 na while off.
-xweak1 gate vdd weak_mid vss sg13_lv_nmos w=0.15u l=250u
-xweak2 weak_mid vdd vss vss sg13_lv_nmos w=0.15u l=250u
-* nor2 of en_b and vdda_low, minimum size
-xbstp1 boost_x en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbstp2 boost vdda_low boost_x vdd sg13_lv_pmos w=0.3u l=0.13u
-xbstn1 boost en_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xbstn2 boost vdda_low vss vss sg13_lv_nmos w=0.15u l=0.13u
-* finishes the ramp once vdda passes the detector trip, taking the gate past the gate-low trip in about 20 ns.
-* the weak pull-down alone would take microseconds there.
-xboost gate boost vss vss sg13_lv_nmos w=0.15u l=4u
+* half-size replica of the switch, a diode from pwr_en until the vdda detector fires, so the switch copies
+* twice the gate current. a released replica left the ramp to the miller slew, whose start then followed
+* the pulse current: 70 ns at ff with a pull-down twice as strong.
+xrep rep gate vdd vdd sg13_lv_pmos w=48u l=0.18u ng=8
+xrepsw gate slew_b rep vdd sg13_lv_pmos w=1u l=0.18u
+
+* slew enable, from pwr_en until the vdda detector fires
+xsep slew_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsfp slew_b done_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsen slew_b en slew_x vss sg13_lv_nmos w=0.3u l=0.13u
+xsfn slew_x done_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xsip slew slew_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
+xsin slew slew_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* slew reference
+* 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. one unit of ten sinks the
+* replica current, so the switch carries about 4 ua and vdda rises 10 to 90 % in about 180 ns. rppd moves
+* 10 % over the resistor corners, rhigh 25 %.
+xref_en ref_top slew_b vdd vdd sg13_lv_pmos w=1u l=0.18u
+xref ref_top bias vss rppd w=0.5e-6 l=13.5e-6 b=7
+xbias_off bias slew_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* mirror of 2/2 units, ratio set by count
+xm_in1 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in2 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in3 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in4 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in5 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in6 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in7 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in8 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in9 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in10 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_out gate bias vss vss sg13_lv_nmos w=2u l=2u
+
+* vdda detector
+* a pmos diode from vdd and three like it from vdda share one gate and see equal sink currents, so det
+* rises once vdd - vdda is under about n*vt*ln(3), 30 to 45 mv, whatever the process. an inverter on vdda
+* would trip near vdd - |vtp| instead.
+xdet_ref det_gate det_gate vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdet_sense1 det det_gate vdda vdda sg13_lv_pmos w=2u l=0.5u
+xdet_sense2 det det_gate vdda vdda sg13_lv_pmos w=2u l=0.5u
+xdet_sense3 det det_gate vdda vdda sg13_lv_pmos w=2u l=0.5u
+xdet_sink1 det_gate bias det_src1 vss sg13_lv_nmos w=2u l=2u
+xdet_sink2 det bias det_src2 vss sg13_lv_nmos w=2u l=2u
+* short switches open the long sinks after the ramp, one each, since a shared source would leak from
+* det_gate to det
+xdet_en1 det_src1 slew vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdet_en2 det_src2 slew vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdet_off det_gate slew vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* holds det low while pwr_en is low, against the feedback device below
+xdet_clr det en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* feedback from the latch, so det snaps up once done_b starts to fall instead of creeping through the
+* nor threshold for 10 to 17 ns
+xdet_fb det done_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* done latch
+* set by the detector and cleared while pwr_en is low. a weaker pull-up on done_b (0.3/0.18) was flipped
+* inside one 0.5 ns step at ss, -40 c, as 256 cells resolved together.
+xdap done_x det vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdbp done_b done done_x vdd sg13_lv_pmos w=0.6u l=0.13u
+xdan done_b det vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdbn done_b done vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdcp done_y en_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xddp done done_b done_y vdd sg13_lv_pmos w=0.6u l=0.13u
+xdcn done en_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xddn done done_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* boost
+* takes the gate to vss in a few ns once the detector fires and holds it there through reads
+xboost gate done vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * power switch and clamp
 * 96 um holds vdda within 1% of vdd through reads. single fingers this wide model far too weak, so 16 of 6 um.
-xsw vdda gate vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16
+* l = 0.18 um leaks 90 na at ff, 85 c with pwr_en low, against 320 na at 0.13 um.
+xsw vdda gate vdd vdd sg13_lv_pmos w=96u l=0.18u ng=16
 * empties vdda below 50 mv within about 10 ns of pwr_en falling
 xclamp vdda late1 vss vss sg13_lv_nmos w=1u l=0.13u
 * estimated wire
@@ -70,28 +117,20 @@ cvdda vdda vss 300f
 * weak pull-up against a strong pull-down puts the trip below 0.45 v, where the switch is fully on
 xglp gate_hi gate vdd vdd sg13_lv_pmos w=0.15u l=2u
 xgln gate_hi gate vss vss sg13_lv_nmos w=1u l=0.13u
-* two minimum inverters square up the slow edge
-xgbp gate_lo_b gate_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* hysteresis
+xglf gate_hi gate_lo_b vdd vdd sg13_lv_pmos w=0.15u l=1u
+xgbp gate_lo_b gate_hi vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xgbn gate_lo_b gate_hi vss vss sg13_lv_nmos w=0.15u l=0.13u
 xgcp gate_lo gate_lo_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xgcn gate_lo gate_lo_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* vdda detector
-* strong pull-up against a weak pull-down, so the trip sits just below vdd - |vtp|
-xvap vdda_low vdda vdd vdd sg13_lv_pmos w=1u l=0.13u
-xvan vdda_low vdda vss vss sg13_lv_nmos w=0.15u l=4u
-* minimum inverter, restores polarity
-xvbp vdda_hi vdda_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xvbn vdda_hi vdda_low vss vss sg13_lv_nmos w=0.15u l=0.13u
-
 * vdda_ok
-* nand3, stack at three times the inverter width
-xoap ok_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xobp ok_b gate_lo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xocp ok_b vdda_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoap ok_b en vdd vdd sg13_lv_pmos w=0.3u l=0.18u
+xobp ok_b gate_lo vdd vdd sg13_lv_pmos w=0.3u l=0.18u
+xocp ok_b done vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xoan ok_b en ok_x vss sg13_lv_nmos w=0.45u l=0.13u
 xobn ok_x gate_lo ok_y vss sg13_lv_nmos w=0.45u l=0.13u
-xocn ok_y vdda_hi vss vss sg13_lv_nmos w=0.45u l=0.13u
+xocn ok_y done vss vss sg13_lv_nmos w=0.45u l=0.13u
 * drives 20 ff of wire in about 0.2 ns
 xodp vdda_ok ok_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xodn vdda_ok ok_b vss vss sg13_lv_nmos w=0.5u l=0.13u
