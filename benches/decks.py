@@ -83,11 +83,20 @@ def skew_ref():
         low = "vss" if unit == 1 else f"t{unit - 1}"
         high = "top" if unit == UNITS else f"t{unit}"
         lines.append(f"xr{unit} {low} {high} vss rppd w=0.5e-6 l=0.5e-6")
+    lines += ["", "* zero string, the same units with both ends at vss",
+              "* vz takes the same tap as vsk, so both see the same source resistance at every code. the closing",
+              "* wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode."]
+    for unit in range(1, UNITS + 1):
+        low = "vss" if unit == 1 else f"z{unit - 1}"
+        high = "vss" if unit == UNITS else f"z{unit}"
+        lines.append(f"xz{unit} {low} {high} vss rppd w=0.5e-6 l=0.5e-6")
     lines += ["", "* tap switches, code c puts tap c+1 on vsk",
               "* no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)"]
     lines += [f"xtap{code} vsk sel{code} t{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]
-    lines += ["* twin of a tap switch, always on, so vz sees the same switch as vsk",
-              "xtwin vz vdd vss vss sg13_lv_nmos w=0.5u l=0.13u",
+    lines += ["* twins on the zero string"]
+    lines += [f"xztap{code} vz sel{code} z{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]
+    lines += ["* twin of the vsk pull-down, holds vz at vss while the string is off",
+              "xvzoff vz en_b vss vss sg13_lv_nmos w=0.3u l=0.13u",
               "* estimated wire", "cvsk vsk vss 20f", "* estimated wire", "cvz vz vss 20f", "",
               "* static decode at minimum size, since a code has 40 ns to settle", "", "* code complements"]
     for bit in range(4):

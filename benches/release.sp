@@ -4,172 +4,84 @@ modest-key release: cell node difference when VDDA crosses 0.3 V, against the sk
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* input sources, made by benches/stimulus.py
-.param level={vdd}
-.include $ROOT/build/powerup/stimulus.inc
-
 * skew mode and code, set by alterparam before each power-up
 .include circuits/datasheet_skew.param
-.param mode0=0 mode1=0 fixed=0 datasheet=0
-.param code={datasheet*datasheet_skew+(1-datasheet)*fixed}
-vmode0 skew_mode0_a 0 {vdd*mode0}
-vmode1 skew_mode1_a 0 {vdd*mode1}
-vskew0 skew0_a 0 {vdd*(code-2*floor(code/2))}
-vskew1 skew1_a 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vskew2 skew2_a 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vskew3 skew3_a 0 {vdd*floor(code/8)}
-vtarget target 0 {vdd*(mode1-mode0)*(code+1)/256}
+.param mode0=0 mode1=0 code=0
+.csparam datasheet={datasheet_skew}
 
-.include benches/macro_fixture.inc
+* input sources, made by benches/stimulus.py
+.param level={vdd}
+.include $ROOT/build/array/stimulus.inc
+.csparam stop={stop_ns*1e-9}
 
-.save v(vdd) v(xmacro.xarray.vdda) v(target) v(xmacro.xarray.xcol0.xcell0.q) v(xmacro.xarray.xcol0.xcell0.qb) v(xmacro.xarray.xcol15.xcell15.q) v(xmacro.xarray.xcol15.xcell15.qb)
-+ v(xmacro.xarray.xcol7.xcell8.q) v(xmacro.xarray.xcol7.xcell8.qb)
+.include benches/array_fixture.inc
+
+* the case, written beside the waveforms so that the post script can check it
+vsign skew_sign 0 {mode1-mode0}
+vcode skew_code 0 {code}
+
+* what benches/release_post.py reads
+.save v(vdd) v(xarray.vdda) v(skew_sign) v(skew_code)
+.save v(xarray.xcol0.xcell0.q) v(xarray.xcol0.xcell0.qb) v(xarray.xcol0.xcell15.q) v(xarray.xcol0.xcell15.qb) v(xarray.xcol15.xcell0.q) v(xarray.xcol15.xcell0.qb) v(xarray.xcol15.xcell15.q) v(xarray.xcol15.xcell15.qb) v(xarray.xcol7.xcell8.q) v(xarray.xcol7.xcell8.qb) v(xarray.xcol8.xcell7.q) v(xarray.xcol8.xcell7.qb) v(xarray.xcol3.xcell12.q) v(xarray.xcol3.xcell12.qb) v(xarray.xcol12.xcell3.q) v(xarray.xcol12.xcell3.qb)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * plain
 alterparam mode0=0
 alterparam mode1=0
-alterparam fixed=0
-alterparam datasheet=0
+alterparam code=0
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_plain.dat all
 
 * toward 0, code 0
 alterparam mode0=1
 alterparam mode1=0
-alterparam fixed=0
-alterparam datasheet=0
+alterparam code=0
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_zero_c0.dat all
 
 * toward 0, datasheet code
 alterparam mode0=1
 alterparam mode1=0
-alterparam fixed=0
-alterparam datasheet=1
+alterparam code=$&datasheet
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_zero_datasheet.dat all
 
 * toward 0, code 15
 alterparam mode0=1
 alterparam mode1=0
-alterparam fixed=15
-alterparam datasheet=0
+alterparam code=15
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_zero_c15.dat all
 
 * toward 1, code 0
 alterparam mode0=0
 alterparam mode1=1
-alterparam fixed=0
-alterparam datasheet=0
+alterparam code=0
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_one_c0.dat all
 
 * toward 1, datasheet code
 alterparam mode0=0
 alterparam mode1=1
-alterparam fixed=0
-alterparam datasheet=1
+alterparam code=$&datasheet
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
+tran 1n $&stop 0 0.5n
+wrdata release_one_datasheet.dat all
 
 * toward 1, code 15
 alterparam mode0=0
 alterparam mode1=1
-alterparam fixed=15
-alterparam datasheet=0
+alterparam code=15
 reset
-tran 1n 380n
-meas tran t_cross when v(xmacro.xarray.vdda)=0.3 rise=1
-meas tran q1 find v(xmacro.xarray.xcol0.xcell0.q) at=$&t_cross
-meas tran qb1 find v(xmacro.xarray.xcol0.xcell0.qb) at=$&t_cross
-let d1 = q1 - qb1
-meas tran q2 find v(xmacro.xarray.xcol15.xcell15.q) at=$&t_cross
-meas tran qb2 find v(xmacro.xarray.xcol15.xcell15.qb) at=$&t_cross
-let d2 = q2 - qb2
-meas tran q3 find v(xmacro.xarray.xcol7.xcell8.q) at=$&t_cross
-meas tran qb3 find v(xmacro.xarray.xcol7.xcell8.qb) at=$&t_cross
-let d3 = q3 - qb3
-compose diffs values $&d1 $&d2 $&d3
-let err = vecmax(abs(diffs - v(target)[0]))
-
-* worst over the seven power-ups, in mV and in steps of VDD/256
-compose errors values $&tran1.err $&tran2.err $&tran3.err $&tran4.err $&tran5.err $&tran6.err $&tran7.err
-let release_err_mv = vecmax(errors)*1e3
-let release_err_lsb = vecmax(errors)/(v(vdd)[0]/256)
-print release_err_mv release_err_lsb
+tran 1n $&stop 0 0.5n
+wrdata release_one_c15.dat all
 .endc
 .end

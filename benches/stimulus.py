@@ -1,7 +1,8 @@
 """Input vectors of the macro-level benches, and the schedules that their post scripts read.
 
 Usage: python3 benches/stimulus.py OUTDIR
-Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage.
+Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage, and
+OUTDIR/array/ for the benches that drive the array core alone.
 """
 
 import json
@@ -25,6 +26,14 @@ HELD = ["skew_mode0", "skew_mode1", "skew0", "skew1", "skew2", "skew3"]
 MODES = {"plain": 0b00, "toward_zero": 0b01, "toward_one": 0b10}
 PINS = (["clk", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
         + ["pwr_en", "preset", "skew_mode0", "skew_mode1"] + [f"skew{i}" for i in range(4)] + ["ref_en"])
+
+# array core inputs, driven by the array benches in place of mk_ctrl
+ARRAY_PINS = (["ck"] + [f"a{i}" for i in range(4)] + ["wle", "preset_g", "hold", "pre_n", "wen", "sae", "bl_z", "bl_s",
+              "blb_z", "blb_s"] + [f"d{i}" for i in range(16)] + ["pwr_en", "ref_en"] + [f"skew{i}" for i in range(4)])
+# mk_ctrl's break-before-make steps, with room for its delay chains at ss
+BREAK_NS = 2.0
+# VDDA passes 0.3 V within this many cycles of PWR_EN at the slowest corner
+CROSSING_CYCLES = 5
 
 
 def datasheet_code(root):
@@ -135,6 +144,70 @@ def leakage(code):
     return schedule
 
 
+class ArraySchedule:
+    """Timed levels of the array core's control inputs, as mk_ctrl sets them through a power-up with no clock.
+
+    A level is a number or a deck expression (of mode0, mode1 and code), in units of the deck's parameter level."""
+
+    def __init__(self):
+        self.events = []
+        self.marks = {}
+
+    def set(self, time_ns, **pins):
+        self.events += [(time_ns, pin, level) for pin, level in pins.items()]
+
+    def sources(self, edge_ns=0.1):
+        lines = []
+        for pin in ARRAY_PINS:
+            points, level = ["0 0"], 0
+            changes = sorted((event for event in self.events if event[1] == pin), key=lambda event: event[0])
+            for time, _, new in changes:
+                if new != level:
+                    points += [f"{time:.3f}n {{{level}*level}}", f"{time + edge_ns:.3f}n {{{new}*level}}"]
+                    level = new
+            lines.append(f"v{pin} {pin}_a 0 pwl({' '.join(points)})")
+        return "\n".join(lines) + "\n"
+
+
+def inverse(level):
+    return 1 - level if isinstance(level, int) else f"(1-{level})"
+
+
+def skew_levels(mode, code):
+    """Skew lines, string enable and code bits. A mode or code of None is left to the deck's parameters mode0,
+    mode1 and code."""
+    if mode is None:
+        mode0, mode1, reference = "mode0", "mode1", "max(mode0,mode1)"
+    else:
+        mode0, mode1, reference = MODES[mode] & 1, MODES[mode] >> 1, int(mode != "plain")
+    levels = {"bl_z": inverse(mode1), "bl_s": mode1, "blb_z": inverse(mode0), "blb_s": mode0, "ref_en": reference}
+    for bit in range(4):
+        levels[f"skew{bit}"] = (code >> bit & 1 if code is not None
+                                else f"(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))")
+    return levels
+
+
+def array(mode=None, code=None, ramp_cycles=CROSSING_CYCLES):
+    """Discharge, preset, release and ramp of the array core. Precharge is on until the preset sets the hold
+    state; the skew lines follow it break-before-make, and the wordlines open only after them. The hold state,
+    the skew lines and REF_EN stay through the ramp, which lasts ramp_cycles; the default ends the run just after
+    VDDA passes 0.3 V at the slowest corner."""
+    schedule = ArraySchedule()
+    levels = skew_levels(mode, code)
+    lines = {pin: levels.pop(pin) for pin in ("bl_z", "bl_s", "blb_z", "blb_s")}
+    preset = DISCHARGE * PERIOD_NS
+    schedule.set(preset, hold=1, pre_n=1, **levels)
+    schedule.set(preset + BREAK_NS, **lines)
+    schedule.set(preset + 2 * BREAK_NS, preset_g=1)
+    release = preset + PRESET * PERIOD_NS
+    schedule.set(release, preset_g=0)
+    ramp = release + RELEASE * PERIOD_NS
+    schedule.set(ramp, pwr_en=1)
+    schedule.marks = {"preset_ns": preset, "release_ns": release, "ramp_ns": ramp,
+                      "stop_ns": ramp + ramp_cycles * PERIOD_NS}
+    return schedule
+
+
 def main(argv):
     root = Path(__file__).resolve().parent.parent
     code = datasheet_code(root)
@@ -148,6 +221,17 @@ def main(argv):
                     patterns=[pattern(row) for row in range(16)], stop_ns=(len(schedule.cycles) + 1) * PERIOD_NS)
         (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
         print(f"{name}: {len(schedule.cycles)} cycles, {info['stop_ns']:.0f} ns, skew code {code}")
+
+    # mode and code from the deck's parameters mode0, mode1 and code
+    schedule = array()
+    out = Path(argv[1]) / "array"
+    out.mkdir(parents=True, exist_ok=True)
+    marks = " ".join(f"{name}={value:g}" for name, value in schedule.marks.items())
+    (out / "stimulus.inc").write_text("* input sources of the array benches, written by benches/stimulus.py\n"
+                                      + schedule.sources() + f".param {marks}\n")
+    info = dict(schedule.marks, period_ns=PERIOD_NS, code=code)
+    (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
+    print(f"array: {schedule.marks['stop_ns']:.0f} ns, mode and code from the deck")
 
 
 if __name__ == "__main__":
