@@ -43,6 +43,11 @@ xin_skew3 skew3 skew3_a vio 0 sg13g2_buf_1
 
 xarray ck a0 a1 a2 a3 wle preset_g hold pre_n wen sae bl_z bl_s blb_z blb_s d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_en vdda_ok ref_en skew0 skew1 skew2 skew3 vdd 0 mk_array
 
+* the sense amplifiers' output latches start from the last word read, 0 here.
+* from the symmetric operating point all 16 sit metastable and resolve together at the first edge that disturbs
+* them, which stopped a run at ff with 'timestep too small'. a nodeset does not hold them there.
+.ic v(xarray.xcol0.xsense.hold)=0 v(xarray.xcol1.xsense.hold)=0 v(xarray.xcol2.xsense.hold)=0 v(xarray.xcol3.xsense.hold)=0 v(xarray.xcol4.xsense.hold)=0 v(xarray.xcol5.xsense.hold)=0 v(xarray.xcol6.xsense.hold)=0 v(xarray.xcol7.xsense.hold)=0 v(xarray.xcol8.xsense.hold)=0 v(xarray.xcol9.xsense.hold)=0 v(xarray.xcol10.xsense.hold)=0 v(xarray.xcol11.xsense.hold)=0 v(xarray.xcol12.xsense.hold)=0 v(xarray.xcol13.xsense.hold)=0 v(xarray.xcol14.xsense.hold)=0 v(xarray.xcol15.xsense.hold)=0
+
 * next stage of every output
 cq0 q0 0 10f
 cq1 q1 0 10f

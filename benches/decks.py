@@ -10,7 +10,8 @@ from pathlib import Path
 
 CELLS = 512
 ROWS = COLUMNS = 16
-UNITS = 256
+# skew string length, not 256; the reason is written into mk_skew_ref
+UNITS = 230
 TAPS = 16
 MARK = "* written by benches/decks.py; edit the generator, not this file"
 
@@ -78,7 +79,10 @@ def skew_ref():
              "* takes 0.5 pf of vsk to vss in a few ns while the string is off",
              "xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u", "",
              "* rppd string, unit 1 at vss",
-             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance"]
+             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance",
+             f"* {UNITS} units, not 256. the closing wordline pulls each cut-off cell node down by about a tenth of the",
+             "* wordline level at which it was cut off, so the cells keep 0.88 to 0.91 of the bitline difference.",
+             f"* tap c+1 of {UNITS} leaves them (c+1)/256 of vdd."]
     for unit in range(1, UNITS + 1):
         low = "vss" if unit == 1 else f"t{unit - 1}"
         high = "top" if unit == UNITS else f"t{unit}"

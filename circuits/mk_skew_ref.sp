@@ -12,6 +12,9 @@ xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * rppd string, unit 1 at vss
 * identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance
+* 230 units, not 256. the closing wordline pulls each cut-off cell node down by about a tenth of the
+* wordline level at which it was cut off, so the cells keep 0.88 to 0.91 of the bitline difference.
+* tap c+1 of 230 leaves them (c+1)/256 of vdd.
 xr1 vss t1 vss rppd w=0.5e-6 l=0.5e-6
 xr2 t1 t2 vss rppd w=0.5e-6 l=0.5e-6
 xr3 t2 t3 vss rppd w=0.5e-6 l=0.5e-6
@@ -241,33 +244,7 @@ xr226 t225 t226 vss rppd w=0.5e-6 l=0.5e-6
 xr227 t226 t227 vss rppd w=0.5e-6 l=0.5e-6
 xr228 t227 t228 vss rppd w=0.5e-6 l=0.5e-6
 xr229 t228 t229 vss rppd w=0.5e-6 l=0.5e-6
-xr230 t229 t230 vss rppd w=0.5e-6 l=0.5e-6
-xr231 t230 t231 vss rppd w=0.5e-6 l=0.5e-6
-xr232 t231 t232 vss rppd w=0.5e-6 l=0.5e-6
-xr233 t232 t233 vss rppd w=0.5e-6 l=0.5e-6
-xr234 t233 t234 vss rppd w=0.5e-6 l=0.5e-6
-xr235 t234 t235 vss rppd w=0.5e-6 l=0.5e-6
-xr236 t235 t236 vss rppd w=0.5e-6 l=0.5e-6
-xr237 t236 t237 vss rppd w=0.5e-6 l=0.5e-6
-xr238 t237 t238 vss rppd w=0.5e-6 l=0.5e-6
-xr239 t238 t239 vss rppd w=0.5e-6 l=0.5e-6
-xr240 t239 t240 vss rppd w=0.5e-6 l=0.5e-6
-xr241 t240 t241 vss rppd w=0.5e-6 l=0.5e-6
-xr242 t241 t242 vss rppd w=0.5e-6 l=0.5e-6
-xr243 t242 t243 vss rppd w=0.5e-6 l=0.5e-6
-xr244 t243 t244 vss rppd w=0.5e-6 l=0.5e-6
-xr245 t244 t245 vss rppd w=0.5e-6 l=0.5e-6
-xr246 t245 t246 vss rppd w=0.5e-6 l=0.5e-6
-xr247 t246 t247 vss rppd w=0.5e-6 l=0.5e-6
-xr248 t247 t248 vss rppd w=0.5e-6 l=0.5e-6
-xr249 t248 t249 vss rppd w=0.5e-6 l=0.5e-6
-xr250 t249 t250 vss rppd w=0.5e-6 l=0.5e-6
-xr251 t250 t251 vss rppd w=0.5e-6 l=0.5e-6
-xr252 t251 t252 vss rppd w=0.5e-6 l=0.5e-6
-xr253 t252 t253 vss rppd w=0.5e-6 l=0.5e-6
-xr254 t253 t254 vss rppd w=0.5e-6 l=0.5e-6
-xr255 t254 t255 vss rppd w=0.5e-6 l=0.5e-6
-xr256 t255 top vss rppd w=0.5e-6 l=0.5e-6
+xr230 t229 top vss rppd w=0.5e-6 l=0.5e-6
 
 * zero string, the same units with both ends at vss
 * vz takes the same tap as vsk, so both see the same source resistance at every code. the closing
@@ -501,33 +478,7 @@ xz226 z225 z226 vss rppd w=0.5e-6 l=0.5e-6
 xz227 z226 z227 vss rppd w=0.5e-6 l=0.5e-6
 xz228 z227 z228 vss rppd w=0.5e-6 l=0.5e-6
 xz229 z228 z229 vss rppd w=0.5e-6 l=0.5e-6
-xz230 z229 z230 vss rppd w=0.5e-6 l=0.5e-6
-xz231 z230 z231 vss rppd w=0.5e-6 l=0.5e-6
-xz232 z231 z232 vss rppd w=0.5e-6 l=0.5e-6
-xz233 z232 z233 vss rppd w=0.5e-6 l=0.5e-6
-xz234 z233 z234 vss rppd w=0.5e-6 l=0.5e-6
-xz235 z234 z235 vss rppd w=0.5e-6 l=0.5e-6
-xz236 z235 z236 vss rppd w=0.5e-6 l=0.5e-6
-xz237 z236 z237 vss rppd w=0.5e-6 l=0.5e-6
-xz238 z237 z238 vss rppd w=0.5e-6 l=0.5e-6
-xz239 z238 z239 vss rppd w=0.5e-6 l=0.5e-6
-xz240 z239 z240 vss rppd w=0.5e-6 l=0.5e-6
-xz241 z240 z241 vss rppd w=0.5e-6 l=0.5e-6
-xz242 z241 z242 vss rppd w=0.5e-6 l=0.5e-6
-xz243 z242 z243 vss rppd w=0.5e-6 l=0.5e-6
-xz244 z243 z244 vss rppd w=0.5e-6 l=0.5e-6
-xz245 z244 z245 vss rppd w=0.5e-6 l=0.5e-6
-xz246 z245 z246 vss rppd w=0.5e-6 l=0.5e-6
-xz247 z246 z247 vss rppd w=0.5e-6 l=0.5e-6
-xz248 z247 z248 vss rppd w=0.5e-6 l=0.5e-6
-xz249 z248 z249 vss rppd w=0.5e-6 l=0.5e-6
-xz250 z249 z250 vss rppd w=0.5e-6 l=0.5e-6
-xz251 z250 z251 vss rppd w=0.5e-6 l=0.5e-6
-xz252 z251 z252 vss rppd w=0.5e-6 l=0.5e-6
-xz253 z252 z253 vss rppd w=0.5e-6 l=0.5e-6
-xz254 z253 z254 vss rppd w=0.5e-6 l=0.5e-6
-xz255 z254 z255 vss rppd w=0.5e-6 l=0.5e-6
-xz256 z255 vss vss rppd w=0.5e-6 l=0.5e-6
+xz230 z229 vss vss rppd w=0.5e-6 l=0.5e-6
 
 * tap switches, code c puts tap c+1 on vsk
 * no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)
