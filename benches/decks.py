@@ -10,9 +10,10 @@ from pathlib import Path
 
 CELLS = 512
 ROWS = COLUMNS = 16
-# skew string length, not 256; the reason is written into mk_skew_ref
-UNITS = 230
+UNITS = 256
 TAPS = 16
+# rppd length of the zero string's tail: 94.6 kohm, the 240 units of 394 ohm above the last tap (typical corner)
+TAIL_UM = 186
 MARK = "* written by benches/decks.py; edit the generator, not this file"
 
 
@@ -79,21 +80,19 @@ def skew_ref():
              "* takes 0.5 pf of vsk to vss in a few ns while the string is off",
              "xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u", "",
              "* rppd string, unit 1 at vss",
-             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance",
-             f"* {UNITS} units, not 256. the closing wordline pulls each cut-off cell node down by about a tenth of the",
-             "* wordline level at which it was cut off, so the cells keep 0.88 to 0.91 of the bitline difference.",
-             f"* tap c+1 of {UNITS} leaves them (c+1)/256 of vdd."]
+             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance"]
     for unit in range(1, UNITS + 1):
         low = "vss" if unit == 1 else f"t{unit - 1}"
         high = "top" if unit == UNITS else f"t{unit}"
         lines.append(f"xr{unit} {low} {high} vss rppd w=0.5e-6 l=0.5e-6")
-    lines += ["", "* zero string, the same units with both ends at vss",
+    lines += ["", "* zero string, with both ends at vss and no current",
               "* vz takes the same tap as vsk, so both see the same source resistance at every code. the closing",
-              "* wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode."]
-    for unit in range(1, UNITS + 1):
+              "* wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode.",
+              "* above the last tap one long resistor stands for the other units, since only its value matters here"]
+    for unit in range(1, TAPS + 1):
         low = "vss" if unit == 1 else f"z{unit - 1}"
-        high = "vss" if unit == UNITS else f"z{unit}"
-        lines.append(f"xz{unit} {low} {high} vss rppd w=0.5e-6 l=0.5e-6")
+        lines.append(f"xz{unit} {low} z{unit} vss rppd w=0.5e-6 l=0.5e-6")
+    lines.append(f"xztail z{TAPS} vss vss rppd w=0.5e-6 l={TAIL_UM}e-6")
     lines += ["", "* tap switches, code c puts tap c+1 on vsk",
               "* no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)"]
     lines += [f"xtap{code} vsk sel{code} t{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]

@@ -12,9 +12,6 @@ xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * rppd string, unit 1 at vss
 * identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance
-* 230 units, not 256. the closing wordline pulls each cut-off cell node down by about a tenth of the
-* wordline level at which it was cut off, so the cells keep 0.88 to 0.91 of the bitline difference.
-* tap c+1 of 230 leaves them (c+1)/256 of vdd.
 xr1 vss t1 vss rppd w=0.5e-6 l=0.5e-6
 xr2 t1 t2 vss rppd w=0.5e-6 l=0.5e-6
 xr3 t2 t3 vss rppd w=0.5e-6 l=0.5e-6
@@ -244,11 +241,38 @@ xr226 t225 t226 vss rppd w=0.5e-6 l=0.5e-6
 xr227 t226 t227 vss rppd w=0.5e-6 l=0.5e-6
 xr228 t227 t228 vss rppd w=0.5e-6 l=0.5e-6
 xr229 t228 t229 vss rppd w=0.5e-6 l=0.5e-6
-xr230 t229 top vss rppd w=0.5e-6 l=0.5e-6
+xr230 t229 t230 vss rppd w=0.5e-6 l=0.5e-6
+xr231 t230 t231 vss rppd w=0.5e-6 l=0.5e-6
+xr232 t231 t232 vss rppd w=0.5e-6 l=0.5e-6
+xr233 t232 t233 vss rppd w=0.5e-6 l=0.5e-6
+xr234 t233 t234 vss rppd w=0.5e-6 l=0.5e-6
+xr235 t234 t235 vss rppd w=0.5e-6 l=0.5e-6
+xr236 t235 t236 vss rppd w=0.5e-6 l=0.5e-6
+xr237 t236 t237 vss rppd w=0.5e-6 l=0.5e-6
+xr238 t237 t238 vss rppd w=0.5e-6 l=0.5e-6
+xr239 t238 t239 vss rppd w=0.5e-6 l=0.5e-6
+xr240 t239 t240 vss rppd w=0.5e-6 l=0.5e-6
+xr241 t240 t241 vss rppd w=0.5e-6 l=0.5e-6
+xr242 t241 t242 vss rppd w=0.5e-6 l=0.5e-6
+xr243 t242 t243 vss rppd w=0.5e-6 l=0.5e-6
+xr244 t243 t244 vss rppd w=0.5e-6 l=0.5e-6
+xr245 t244 t245 vss rppd w=0.5e-6 l=0.5e-6
+xr246 t245 t246 vss rppd w=0.5e-6 l=0.5e-6
+xr247 t246 t247 vss rppd w=0.5e-6 l=0.5e-6
+xr248 t247 t248 vss rppd w=0.5e-6 l=0.5e-6
+xr249 t248 t249 vss rppd w=0.5e-6 l=0.5e-6
+xr250 t249 t250 vss rppd w=0.5e-6 l=0.5e-6
+xr251 t250 t251 vss rppd w=0.5e-6 l=0.5e-6
+xr252 t251 t252 vss rppd w=0.5e-6 l=0.5e-6
+xr253 t252 t253 vss rppd w=0.5e-6 l=0.5e-6
+xr254 t253 t254 vss rppd w=0.5e-6 l=0.5e-6
+xr255 t254 t255 vss rppd w=0.5e-6 l=0.5e-6
+xr256 t255 top vss rppd w=0.5e-6 l=0.5e-6
 
-* zero string, the same units with both ends at vss
+* zero string, with both ends at vss and no current
 * vz takes the same tap as vsk, so both see the same source resistance at every code. the closing
 * wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode.
+* above the last tap one long resistor stands for the other units, since only its value matters here
 xz1 vss z1 vss rppd w=0.5e-6 l=0.5e-6
 xz2 z1 z2 vss rppd w=0.5e-6 l=0.5e-6
 xz3 z2 z3 vss rppd w=0.5e-6 l=0.5e-6
@@ -265,220 +289,7 @@ xz13 z12 z13 vss rppd w=0.5e-6 l=0.5e-6
 xz14 z13 z14 vss rppd w=0.5e-6 l=0.5e-6
 xz15 z14 z15 vss rppd w=0.5e-6 l=0.5e-6
 xz16 z15 z16 vss rppd w=0.5e-6 l=0.5e-6
-xz17 z16 z17 vss rppd w=0.5e-6 l=0.5e-6
-xz18 z17 z18 vss rppd w=0.5e-6 l=0.5e-6
-xz19 z18 z19 vss rppd w=0.5e-6 l=0.5e-6
-xz20 z19 z20 vss rppd w=0.5e-6 l=0.5e-6
-xz21 z20 z21 vss rppd w=0.5e-6 l=0.5e-6
-xz22 z21 z22 vss rppd w=0.5e-6 l=0.5e-6
-xz23 z22 z23 vss rppd w=0.5e-6 l=0.5e-6
-xz24 z23 z24 vss rppd w=0.5e-6 l=0.5e-6
-xz25 z24 z25 vss rppd w=0.5e-6 l=0.5e-6
-xz26 z25 z26 vss rppd w=0.5e-6 l=0.5e-6
-xz27 z26 z27 vss rppd w=0.5e-6 l=0.5e-6
-xz28 z27 z28 vss rppd w=0.5e-6 l=0.5e-6
-xz29 z28 z29 vss rppd w=0.5e-6 l=0.5e-6
-xz30 z29 z30 vss rppd w=0.5e-6 l=0.5e-6
-xz31 z30 z31 vss rppd w=0.5e-6 l=0.5e-6
-xz32 z31 z32 vss rppd w=0.5e-6 l=0.5e-6
-xz33 z32 z33 vss rppd w=0.5e-6 l=0.5e-6
-xz34 z33 z34 vss rppd w=0.5e-6 l=0.5e-6
-xz35 z34 z35 vss rppd w=0.5e-6 l=0.5e-6
-xz36 z35 z36 vss rppd w=0.5e-6 l=0.5e-6
-xz37 z36 z37 vss rppd w=0.5e-6 l=0.5e-6
-xz38 z37 z38 vss rppd w=0.5e-6 l=0.5e-6
-xz39 z38 z39 vss rppd w=0.5e-6 l=0.5e-6
-xz40 z39 z40 vss rppd w=0.5e-6 l=0.5e-6
-xz41 z40 z41 vss rppd w=0.5e-6 l=0.5e-6
-xz42 z41 z42 vss rppd w=0.5e-6 l=0.5e-6
-xz43 z42 z43 vss rppd w=0.5e-6 l=0.5e-6
-xz44 z43 z44 vss rppd w=0.5e-6 l=0.5e-6
-xz45 z44 z45 vss rppd w=0.5e-6 l=0.5e-6
-xz46 z45 z46 vss rppd w=0.5e-6 l=0.5e-6
-xz47 z46 z47 vss rppd w=0.5e-6 l=0.5e-6
-xz48 z47 z48 vss rppd w=0.5e-6 l=0.5e-6
-xz49 z48 z49 vss rppd w=0.5e-6 l=0.5e-6
-xz50 z49 z50 vss rppd w=0.5e-6 l=0.5e-6
-xz51 z50 z51 vss rppd w=0.5e-6 l=0.5e-6
-xz52 z51 z52 vss rppd w=0.5e-6 l=0.5e-6
-xz53 z52 z53 vss rppd w=0.5e-6 l=0.5e-6
-xz54 z53 z54 vss rppd w=0.5e-6 l=0.5e-6
-xz55 z54 z55 vss rppd w=0.5e-6 l=0.5e-6
-xz56 z55 z56 vss rppd w=0.5e-6 l=0.5e-6
-xz57 z56 z57 vss rppd w=0.5e-6 l=0.5e-6
-xz58 z57 z58 vss rppd w=0.5e-6 l=0.5e-6
-xz59 z58 z59 vss rppd w=0.5e-6 l=0.5e-6
-xz60 z59 z60 vss rppd w=0.5e-6 l=0.5e-6
-xz61 z60 z61 vss rppd w=0.5e-6 l=0.5e-6
-xz62 z61 z62 vss rppd w=0.5e-6 l=0.5e-6
-xz63 z62 z63 vss rppd w=0.5e-6 l=0.5e-6
-xz64 z63 z64 vss rppd w=0.5e-6 l=0.5e-6
-xz65 z64 z65 vss rppd w=0.5e-6 l=0.5e-6
-xz66 z65 z66 vss rppd w=0.5e-6 l=0.5e-6
-xz67 z66 z67 vss rppd w=0.5e-6 l=0.5e-6
-xz68 z67 z68 vss rppd w=0.5e-6 l=0.5e-6
-xz69 z68 z69 vss rppd w=0.5e-6 l=0.5e-6
-xz70 z69 z70 vss rppd w=0.5e-6 l=0.5e-6
-xz71 z70 z71 vss rppd w=0.5e-6 l=0.5e-6
-xz72 z71 z72 vss rppd w=0.5e-6 l=0.5e-6
-xz73 z72 z73 vss rppd w=0.5e-6 l=0.5e-6
-xz74 z73 z74 vss rppd w=0.5e-6 l=0.5e-6
-xz75 z74 z75 vss rppd w=0.5e-6 l=0.5e-6
-xz76 z75 z76 vss rppd w=0.5e-6 l=0.5e-6
-xz77 z76 z77 vss rppd w=0.5e-6 l=0.5e-6
-xz78 z77 z78 vss rppd w=0.5e-6 l=0.5e-6
-xz79 z78 z79 vss rppd w=0.5e-6 l=0.5e-6
-xz80 z79 z80 vss rppd w=0.5e-6 l=0.5e-6
-xz81 z80 z81 vss rppd w=0.5e-6 l=0.5e-6
-xz82 z81 z82 vss rppd w=0.5e-6 l=0.5e-6
-xz83 z82 z83 vss rppd w=0.5e-6 l=0.5e-6
-xz84 z83 z84 vss rppd w=0.5e-6 l=0.5e-6
-xz85 z84 z85 vss rppd w=0.5e-6 l=0.5e-6
-xz86 z85 z86 vss rppd w=0.5e-6 l=0.5e-6
-xz87 z86 z87 vss rppd w=0.5e-6 l=0.5e-6
-xz88 z87 z88 vss rppd w=0.5e-6 l=0.5e-6
-xz89 z88 z89 vss rppd w=0.5e-6 l=0.5e-6
-xz90 z89 z90 vss rppd w=0.5e-6 l=0.5e-6
-xz91 z90 z91 vss rppd w=0.5e-6 l=0.5e-6
-xz92 z91 z92 vss rppd w=0.5e-6 l=0.5e-6
-xz93 z92 z93 vss rppd w=0.5e-6 l=0.5e-6
-xz94 z93 z94 vss rppd w=0.5e-6 l=0.5e-6
-xz95 z94 z95 vss rppd w=0.5e-6 l=0.5e-6
-xz96 z95 z96 vss rppd w=0.5e-6 l=0.5e-6
-xz97 z96 z97 vss rppd w=0.5e-6 l=0.5e-6
-xz98 z97 z98 vss rppd w=0.5e-6 l=0.5e-6
-xz99 z98 z99 vss rppd w=0.5e-6 l=0.5e-6
-xz100 z99 z100 vss rppd w=0.5e-6 l=0.5e-6
-xz101 z100 z101 vss rppd w=0.5e-6 l=0.5e-6
-xz102 z101 z102 vss rppd w=0.5e-6 l=0.5e-6
-xz103 z102 z103 vss rppd w=0.5e-6 l=0.5e-6
-xz104 z103 z104 vss rppd w=0.5e-6 l=0.5e-6
-xz105 z104 z105 vss rppd w=0.5e-6 l=0.5e-6
-xz106 z105 z106 vss rppd w=0.5e-6 l=0.5e-6
-xz107 z106 z107 vss rppd w=0.5e-6 l=0.5e-6
-xz108 z107 z108 vss rppd w=0.5e-6 l=0.5e-6
-xz109 z108 z109 vss rppd w=0.5e-6 l=0.5e-6
-xz110 z109 z110 vss rppd w=0.5e-6 l=0.5e-6
-xz111 z110 z111 vss rppd w=0.5e-6 l=0.5e-6
-xz112 z111 z112 vss rppd w=0.5e-6 l=0.5e-6
-xz113 z112 z113 vss rppd w=0.5e-6 l=0.5e-6
-xz114 z113 z114 vss rppd w=0.5e-6 l=0.5e-6
-xz115 z114 z115 vss rppd w=0.5e-6 l=0.5e-6
-xz116 z115 z116 vss rppd w=0.5e-6 l=0.5e-6
-xz117 z116 z117 vss rppd w=0.5e-6 l=0.5e-6
-xz118 z117 z118 vss rppd w=0.5e-6 l=0.5e-6
-xz119 z118 z119 vss rppd w=0.5e-6 l=0.5e-6
-xz120 z119 z120 vss rppd w=0.5e-6 l=0.5e-6
-xz121 z120 z121 vss rppd w=0.5e-6 l=0.5e-6
-xz122 z121 z122 vss rppd w=0.5e-6 l=0.5e-6
-xz123 z122 z123 vss rppd w=0.5e-6 l=0.5e-6
-xz124 z123 z124 vss rppd w=0.5e-6 l=0.5e-6
-xz125 z124 z125 vss rppd w=0.5e-6 l=0.5e-6
-xz126 z125 z126 vss rppd w=0.5e-6 l=0.5e-6
-xz127 z126 z127 vss rppd w=0.5e-6 l=0.5e-6
-xz128 z127 z128 vss rppd w=0.5e-6 l=0.5e-6
-xz129 z128 z129 vss rppd w=0.5e-6 l=0.5e-6
-xz130 z129 z130 vss rppd w=0.5e-6 l=0.5e-6
-xz131 z130 z131 vss rppd w=0.5e-6 l=0.5e-6
-xz132 z131 z132 vss rppd w=0.5e-6 l=0.5e-6
-xz133 z132 z133 vss rppd w=0.5e-6 l=0.5e-6
-xz134 z133 z134 vss rppd w=0.5e-6 l=0.5e-6
-xz135 z134 z135 vss rppd w=0.5e-6 l=0.5e-6
-xz136 z135 z136 vss rppd w=0.5e-6 l=0.5e-6
-xz137 z136 z137 vss rppd w=0.5e-6 l=0.5e-6
-xz138 z137 z138 vss rppd w=0.5e-6 l=0.5e-6
-xz139 z138 z139 vss rppd w=0.5e-6 l=0.5e-6
-xz140 z139 z140 vss rppd w=0.5e-6 l=0.5e-6
-xz141 z140 z141 vss rppd w=0.5e-6 l=0.5e-6
-xz142 z141 z142 vss rppd w=0.5e-6 l=0.5e-6
-xz143 z142 z143 vss rppd w=0.5e-6 l=0.5e-6
-xz144 z143 z144 vss rppd w=0.5e-6 l=0.5e-6
-xz145 z144 z145 vss rppd w=0.5e-6 l=0.5e-6
-xz146 z145 z146 vss rppd w=0.5e-6 l=0.5e-6
-xz147 z146 z147 vss rppd w=0.5e-6 l=0.5e-6
-xz148 z147 z148 vss rppd w=0.5e-6 l=0.5e-6
-xz149 z148 z149 vss rppd w=0.5e-6 l=0.5e-6
-xz150 z149 z150 vss rppd w=0.5e-6 l=0.5e-6
-xz151 z150 z151 vss rppd w=0.5e-6 l=0.5e-6
-xz152 z151 z152 vss rppd w=0.5e-6 l=0.5e-6
-xz153 z152 z153 vss rppd w=0.5e-6 l=0.5e-6
-xz154 z153 z154 vss rppd w=0.5e-6 l=0.5e-6
-xz155 z154 z155 vss rppd w=0.5e-6 l=0.5e-6
-xz156 z155 z156 vss rppd w=0.5e-6 l=0.5e-6
-xz157 z156 z157 vss rppd w=0.5e-6 l=0.5e-6
-xz158 z157 z158 vss rppd w=0.5e-6 l=0.5e-6
-xz159 z158 z159 vss rppd w=0.5e-6 l=0.5e-6
-xz160 z159 z160 vss rppd w=0.5e-6 l=0.5e-6
-xz161 z160 z161 vss rppd w=0.5e-6 l=0.5e-6
-xz162 z161 z162 vss rppd w=0.5e-6 l=0.5e-6
-xz163 z162 z163 vss rppd w=0.5e-6 l=0.5e-6
-xz164 z163 z164 vss rppd w=0.5e-6 l=0.5e-6
-xz165 z164 z165 vss rppd w=0.5e-6 l=0.5e-6
-xz166 z165 z166 vss rppd w=0.5e-6 l=0.5e-6
-xz167 z166 z167 vss rppd w=0.5e-6 l=0.5e-6
-xz168 z167 z168 vss rppd w=0.5e-6 l=0.5e-6
-xz169 z168 z169 vss rppd w=0.5e-6 l=0.5e-6
-xz170 z169 z170 vss rppd w=0.5e-6 l=0.5e-6
-xz171 z170 z171 vss rppd w=0.5e-6 l=0.5e-6
-xz172 z171 z172 vss rppd w=0.5e-6 l=0.5e-6
-xz173 z172 z173 vss rppd w=0.5e-6 l=0.5e-6
-xz174 z173 z174 vss rppd w=0.5e-6 l=0.5e-6
-xz175 z174 z175 vss rppd w=0.5e-6 l=0.5e-6
-xz176 z175 z176 vss rppd w=0.5e-6 l=0.5e-6
-xz177 z176 z177 vss rppd w=0.5e-6 l=0.5e-6
-xz178 z177 z178 vss rppd w=0.5e-6 l=0.5e-6
-xz179 z178 z179 vss rppd w=0.5e-6 l=0.5e-6
-xz180 z179 z180 vss rppd w=0.5e-6 l=0.5e-6
-xz181 z180 z181 vss rppd w=0.5e-6 l=0.5e-6
-xz182 z181 z182 vss rppd w=0.5e-6 l=0.5e-6
-xz183 z182 z183 vss rppd w=0.5e-6 l=0.5e-6
-xz184 z183 z184 vss rppd w=0.5e-6 l=0.5e-6
-xz185 z184 z185 vss rppd w=0.5e-6 l=0.5e-6
-xz186 z185 z186 vss rppd w=0.5e-6 l=0.5e-6
-xz187 z186 z187 vss rppd w=0.5e-6 l=0.5e-6
-xz188 z187 z188 vss rppd w=0.5e-6 l=0.5e-6
-xz189 z188 z189 vss rppd w=0.5e-6 l=0.5e-6
-xz190 z189 z190 vss rppd w=0.5e-6 l=0.5e-6
-xz191 z190 z191 vss rppd w=0.5e-6 l=0.5e-6
-xz192 z191 z192 vss rppd w=0.5e-6 l=0.5e-6
-xz193 z192 z193 vss rppd w=0.5e-6 l=0.5e-6
-xz194 z193 z194 vss rppd w=0.5e-6 l=0.5e-6
-xz195 z194 z195 vss rppd w=0.5e-6 l=0.5e-6
-xz196 z195 z196 vss rppd w=0.5e-6 l=0.5e-6
-xz197 z196 z197 vss rppd w=0.5e-6 l=0.5e-6
-xz198 z197 z198 vss rppd w=0.5e-6 l=0.5e-6
-xz199 z198 z199 vss rppd w=0.5e-6 l=0.5e-6
-xz200 z199 z200 vss rppd w=0.5e-6 l=0.5e-6
-xz201 z200 z201 vss rppd w=0.5e-6 l=0.5e-6
-xz202 z201 z202 vss rppd w=0.5e-6 l=0.5e-6
-xz203 z202 z203 vss rppd w=0.5e-6 l=0.5e-6
-xz204 z203 z204 vss rppd w=0.5e-6 l=0.5e-6
-xz205 z204 z205 vss rppd w=0.5e-6 l=0.5e-6
-xz206 z205 z206 vss rppd w=0.5e-6 l=0.5e-6
-xz207 z206 z207 vss rppd w=0.5e-6 l=0.5e-6
-xz208 z207 z208 vss rppd w=0.5e-6 l=0.5e-6
-xz209 z208 z209 vss rppd w=0.5e-6 l=0.5e-6
-xz210 z209 z210 vss rppd w=0.5e-6 l=0.5e-6
-xz211 z210 z211 vss rppd w=0.5e-6 l=0.5e-6
-xz212 z211 z212 vss rppd w=0.5e-6 l=0.5e-6
-xz213 z212 z213 vss rppd w=0.5e-6 l=0.5e-6
-xz214 z213 z214 vss rppd w=0.5e-6 l=0.5e-6
-xz215 z214 z215 vss rppd w=0.5e-6 l=0.5e-6
-xz216 z215 z216 vss rppd w=0.5e-6 l=0.5e-6
-xz217 z216 z217 vss rppd w=0.5e-6 l=0.5e-6
-xz218 z217 z218 vss rppd w=0.5e-6 l=0.5e-6
-xz219 z218 z219 vss rppd w=0.5e-6 l=0.5e-6
-xz220 z219 z220 vss rppd w=0.5e-6 l=0.5e-6
-xz221 z220 z221 vss rppd w=0.5e-6 l=0.5e-6
-xz222 z221 z222 vss rppd w=0.5e-6 l=0.5e-6
-xz223 z222 z223 vss rppd w=0.5e-6 l=0.5e-6
-xz224 z223 z224 vss rppd w=0.5e-6 l=0.5e-6
-xz225 z224 z225 vss rppd w=0.5e-6 l=0.5e-6
-xz226 z225 z226 vss rppd w=0.5e-6 l=0.5e-6
-xz227 z226 z227 vss rppd w=0.5e-6 l=0.5e-6
-xz228 z227 z228 vss rppd w=0.5e-6 l=0.5e-6
-xz229 z228 z229 vss rppd w=0.5e-6 l=0.5e-6
-xz230 z229 vss vss rppd w=0.5e-6 l=0.5e-6
+xztail z16 vss vss rppd w=0.5e-6 l=186e-6
 
 * tap switches, code c puts tap c+1 on vsk
 * no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)
