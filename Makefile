@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
-STIMULI := build/macro/stimulus.inc build/powerup/stimulus.inc build/leakage/stimulus.inc
+STIMULI := build/macro/stimulus.inc build/leakage/stimulus.inc build/release/stimulus.inc build/powerup/stimulus.inc
 
 .PHONY: all macro setup stimuli decks tables test unit signoff pending clean
 

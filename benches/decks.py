@@ -30,7 +30,7 @@ def margin_deck(title, comment, left_bit, data):
                   f"xright{cell} qb{cell} in vdd vdd vdd vss mk_bitcell_half"]
     nodes = [node for cell in range(CELLS) for node in (f"q{cell}", f"qb{cell}")]
     lines += ["", ".dc vin 0 {vdd} {vdd/270}", "", ".control"] + saves(nodes)
-    lines += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} all", ".endc", "", ".end"]
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} all", "shell python3 $ROOT/benches/cpu_seconds.py", ".endc", "", ".end"]
     return lines
 
 
@@ -50,7 +50,7 @@ def write_margin():
 
 def header_array():
     """The header bench's load: 256 cells on one bitline pair, row 0 on wl0 and the rest closed."""
-    lines = [MARK, "* array"]
+    lines = [MARK, "* array, with the supply grid that mk_array adds to the header's own wire", "cgrid vdda 0 300f"]
     for row in range(ROWS):
         wordline = "wl0" if row == 0 else "0"
         lines += [f"xcell{row}_{column} bl blb {wordline} vdda 0 mk_bitcell" for column in range(COLUMNS)]

@@ -1,5 +1,6 @@
 * written by benches/decks.py; edit the generator, not this file
-* array
+* array, with the supply grid that mk_array adds to the header's own wire
+cgrid vdda 0 300f
 xcell0_0 bl blb wl0 vdda 0 mk_bitcell
 xcell0_1 bl blb wl0 vdda 0 mk_bitcell
 xcell0_2 bl blb wl0 vdda 0 mk_bitcell

@@ -39,6 +39,12 @@ xin_ref_en ref_en ref_en_a vio 0 sg13g2_buf_1
 
 xmacro clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_en vdda_ok preset skew_mode0 skew_mode1 skew0 skew1 skew2 skew3 ref_en vdd 0 mk_macro
 
+* power-up state of the bistables that no input sets at the operating point: the sense amplifiers' output
+* latches hold the last word read (0 here), and the control's hold latch starts set. from a symmetric
+* operating point they sit metastable, and resolve together at the first edge that disturbs them.
+.ic v(xmacro.xarray.xcol0.xsense.hold)=0 v(xmacro.xarray.xcol1.xsense.hold)=0 v(xmacro.xarray.xcol2.xsense.hold)=0 v(xmacro.xarray.xcol3.xsense.hold)=0 v(xmacro.xarray.xcol4.xsense.hold)=0 v(xmacro.xarray.xcol5.xsense.hold)=0 v(xmacro.xarray.xcol6.xsense.hold)=0 v(xmacro.xarray.xcol7.xsense.hold)=0 v(xmacro.xarray.xcol8.xsense.hold)=0 v(xmacro.xarray.xcol9.xsense.hold)=0 v(xmacro.xarray.xcol10.xsense.hold)=0 v(xmacro.xarray.xcol11.xsense.hold)=0 v(xmacro.xarray.xcol12.xsense.hold)=0 v(xmacro.xarray.xcol13.xsense.hold)=0 v(xmacro.xarray.xcol14.xsense.hold)=0 v(xmacro.xarray.xcol15.xsense.hold)=0
+.ic v(xmacro.xctrl.hsb)=0
+
 * next stage of every output
 cq0 q0 0 10f
 cq1 q1 0 10f

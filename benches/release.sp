@@ -11,7 +11,7 @@ vio vio 0 {vdd}
 
 * input sources, made by benches/stimulus.py
 .param level={vdd}
-.include $ROOT/build/array/stimulus.inc
+.include $ROOT/build/release/stimulus.inc
 .csparam stop={stop_ns*1e-9}
 
 .include benches/array_fixture.inc
@@ -33,7 +33,7 @@ alterparam mode0=0
 alterparam mode1=0
 alterparam code=0
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_plain.dat all
 
 * toward 0, code 0
@@ -41,7 +41,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=0
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_zero_c0.dat all
 
 * toward 0, datasheet code
@@ -49,7 +49,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=$&datasheet
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_zero_datasheet.dat all
 
 * toward 0, code 15
@@ -57,7 +57,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=15
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_zero_c15.dat all
 
 * toward 1, code 0
@@ -65,7 +65,7 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=0
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_one_c0.dat all
 
 * toward 1, datasheet code
@@ -73,7 +73,7 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=$&datasheet
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_one_datasheet.dat all
 
 * toward 1, code 15
@@ -81,7 +81,8 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=15
 reset
-tran 1n $&stop 0 0.5n
+tran 1n $&stop 0 0.1n
 wrdata release_one_c15.dat all
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -5,9 +5,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-
-from modest_key.snm import CurveFileError, cell_margins, read_curves  # noqa: E402
+from modest_key.snm import CurveFileError, cell_margins, read_curves
 
 
 def main():

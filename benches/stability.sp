@@ -1,31 +1,26 @@
 modest-key stability: enrollment at 27 C and 1.20 V, plain power-ups at -40 and 85 C
 
-.include circuits/datasheet_skew.param
-
 * supplies: 1.20 V for the enrollment, then the corner's own
 .param enroll=1
 .param supply={enroll*1.2+(1-enroll)*vdd}
 vdd vdd 0 {supply}
 vio vio 0 {supply}
 
+* skew mode and the datasheet code, set by alterparam before each power-up
+.include circuits/datasheet_skew.param
+.param mode0=0 mode1=0 code=datasheet_skew
+
 * input sources, made by benches/stimulus.py
 .param level={supply}
 .include $ROOT/build/powerup/stimulus.inc
+.csparam stop={stop_ns*1e-9}
+.csparam release={release_ns*1e-9}
 
-* skew mode and the datasheet code
-.param mode0=0 mode1=0
-vmode0 skew_mode0_a 0 {supply*mode0}
-vmode1 skew_mode1_a 0 {supply*mode1}
-vskew0 skew0_a 0 {supply*(datasheet_skew-2*floor(datasheet_skew/2))}
-vskew1 skew1_a 0 {supply*(floor(datasheet_skew/2)-2*floor(datasheet_skew/4))}
-vskew2 skew2_a 0 {supply*(floor(datasheet_skew/4)-2*floor(datasheet_skew/8))}
-vskew3 skew3_a 0 {supply*floor(datasheet_skew/8)}
+.include benches/array_fixture.inc
 
-.include benches/macro_fixture.inc
-
-.tran 10n 640n
-.include benches/cell_nodes.inc
-.save v(xmacro.xarray.vdda) v(xmacro.xarray.vsk)
+* what benches/stability_post.py reads
+.include benches/array_nodes.inc
+.save v(xarray.vdda) v(xarray.vsk)
 
 .control
 set wr_singlescale
@@ -33,23 +28,21 @@ set wr_vecnames
 
 * enrollment at 27 C and 1.20 V
 option temp=27
-run
-meas tran vsk_v find v(xmacro.xarray.vsk) at=200n
-let vsk_mv = vsk_v*1e3
-print vsk_mv
+tran 2n $&stop 0 0.1n
 linearize
 wrdata enroll_plain.dat all
 alterparam mode0=1
 reset
-option temp=27
-run
+tran 2n $&stop 0 0.1n
+meas tran vsk_v find v(xarray.vsk) at=$&release
+let vsk_mv = vsk_v*1e3
+print vsk_mv
 linearize
 wrdata enroll_zero.dat all
 alterparam mode0=0
 alterparam mode1=1
 reset
-option temp=27
-run
+tran 2n $&stop 0 0.1n
 linearize
 wrdata enroll_one.dat all
 
@@ -58,12 +51,14 @@ alterparam mode1=0
 alterparam enroll=0
 reset
 option temp=-40
-run
+tran 2n $&stop 0 0.1n
 linearize
 wrdata cold.dat all
 option temp=85
-run
+reset
+tran 2n $&stop 0 0.1n
 linearize
 wrdata hot.dat all
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

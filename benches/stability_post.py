@@ -10,7 +10,7 @@ from modest_key import mask, readout
 def final_states(path):
     waves = readout.read_waveforms(path)
     time = waves.time[-1]
-    return readout.cell_states(waves, time, waves.at("xmacro.xarray.vdda", time))
+    return readout.cell_states(waves, time, waves.at(f"{readout.ARRAY}.vdda", time), readout.ARRAY)
 
 
 def main():

@@ -1,8 +1,8 @@
 """Input vectors of the macro-level benches, and the schedules that their post scripts read.
 
 Usage: python3 benches/stimulus.py OUTDIR
-Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro, powerup and leakage, and
-OUTDIR/array/ for the benches that drive the array core alone.
+Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro and leakage, which drive the
+macro's pins, and release and powerup, which drive the array core alone.
 """
 
 import json
@@ -13,16 +13,14 @@ from pathlib import Path
 PERIOD_NS = 20.0
 DISCHARGE = 2
 PRESET = 3
-RELEASE = 5
-# VDDA_OK at the slowest corner, in cycles after PWR_EN; the clearing access and the reads follow it
-RAMP_CYCLES = 20
-# rows read through Q after each power-up: every row after the plain one, the first row after a skewed one
-PLAIN_READS = 16
-SKEWED_READS = 1
+RELEASE = 4
+# VDDA_OK at the slowest corner (339 ns after PWR_EN at ss, -40 C) and two cycles more; the clearing access and
+# the read of the start-up word follow
+RAMP_CYCLES = 19
+# rows read through Q after each power-up; the other rows are compared at the cell nodes
+READS = 1
 READBACK_ROWS = 2
-IDLE = 15
-# pins that the power-up benches set themselves between runs
-HELD = ["skew_mode0", "skew_mode1", "skew0", "skew1", "skew2", "skew3"]
+IDLE = 5
 MODES = {"plain": 0b00, "toward_zero": 0b01, "toward_one": 0b10}
 PINS = (["clk", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
         + ["pwr_en", "preset", "skew_mode0", "skew_mode1"] + [f"skew{i}" for i in range(4)] + ["ref_en"])
@@ -34,6 +32,9 @@ ARRAY_PINS = (["ck"] + [f"a{i}" for i in range(4)] + ["wle", "preset_g", "hold",
 BREAK_NS = 2.0
 # VDDA passes 0.3 V within this many cycles of PWR_EN at the slowest corner
 CROSSING_CYCLES = 5
+# VDDA passes 0.9·VDD, with every cell resolved, within this many cycles of PWR_EN at the slowest corner
+# (282 ns at ss, -40 C)
+RESOLVED_CYCLES = 15
 
 
 def datasheet_code(root):
@@ -62,10 +63,10 @@ class Schedule:
     def bus(name, width, value):
         return {f"{name}{bit}": value >> bit & 1 for bit in range(width)}
 
-    def powerup(self, mode, code, reads=0, reference=None):
+    def powerup(self, mode, code, reads=0):
         """Discharge, preset, release and ramp. With reads, CE stays high from PWR_EN on and the address steps
         through the rows, so the macro's own hold logic picks the clearing access and the first read."""
-        skewed = mode != "plain" if reference is None else reference
+        skewed = mode != "plain"
         for _ in range(DISCHARGE):
             self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
         preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed), **self.bus("skew_mode", 2, MODES[mode]),
@@ -91,9 +92,8 @@ class Schedule:
         for row in range(READBACK_ROWS):
             self.events["readback"].append(self.cycle(ce=1, we=0, **self.bus("a", 4, row)))
 
-    def sources(self, held=(), edge_ns=0.1):
-        """One PWL source a pin onto node PIN_a, in units of the deck's parameter level, with 100 ps edges; the
-        bench drives the held pins itself."""
+    def sources(self, edge_ns=0.1):
+        """One PWL source a pin onto node PIN_a, in units of the deck's parameter level, with 100 ps edges."""
         times = [0.0]
         states = [dict.fromkeys(PINS, 0)]
         for number, state in enumerate(self.cycles):
@@ -102,7 +102,7 @@ class Schedule:
         times.append((len(self.cycles) + 0.5) * PERIOD_NS)
         states.append(dict(self.cycles[-1], clk=0, ce=0))
         lines = []
-        for pin in [pin for pin in PINS if pin not in held]:
+        for pin in PINS:
             points, level = ["0 0"], 0
             for time, state in zip(times, states):
                 if state[pin] != level:
@@ -113,24 +113,16 @@ class Schedule:
 
 
 def macro(code):
-    """Plain power-up with every row read, a write and read-back, then the two skewed power-ups.
+    """Plain power-up and its start-up word, a write and read-back, then the two skewed power-ups.
 
     SKEW_MODE stays at 01 through the reads after the test toward 0, so the read current shows any skew switch
     left on."""
     schedule = Schedule()
-    schedule.powerup("plain", code, reads=PLAIN_READS)
+    schedule.powerup("plain", code, reads=READS)
     schedule.write_and_read()
-    schedule.powerup("toward_zero", code, reads=SKEWED_READS)
-    schedule.powerup("toward_one", code, reads=SKEWED_READS)
+    schedule.powerup("toward_zero", code, reads=READS)
+    schedule.powerup("toward_one", code, reads=READS)
     schedule.cycle(ce=0)
-    return schedule
-
-
-def powerup(code):
-    """One power-up with no clock and no access, so the hold state keeps the bitlines on their skew switches; the
-    bench sets SKEW_MODE, SKEW and the temperature between runs."""
-    schedule = Schedule()
-    schedule.powerup("plain", code, reference=True)
     return schedule
 
 
@@ -187,15 +179,15 @@ def skew_levels(mode, code):
     return levels
 
 
-def array(mode=None, code=None, ramp_cycles=CROSSING_CYCLES):
+def array(mode=None, code=None, ramp_cycles=CROSSING_CYCLES, discharge=1):
     """Discharge, preset, release and ramp of the array core. Precharge is on until the preset sets the hold
     state; the skew lines follow it break-before-make, and the wordlines open only after them. The hold state,
     the skew lines and REF_EN stay through the ramp, which lasts ramp_cycles; the default ends the run just after
-    VDDA passes 0.3 V at the slowest corner."""
+    VDDA passes 0.3 V at the slowest corner. A run starts discharged, so one discharge cycle is enough."""
     schedule = ArraySchedule()
     levels = skew_levels(mode, code)
     lines = {pin: levels.pop(pin) for pin in ("bl_z", "bl_s", "blb_z", "blb_s")}
-    preset = DISCHARGE * PERIOD_NS
+    preset = discharge * PERIOD_NS
     schedule.set(preset, hold=1, pre_n=1, **levels)
     schedule.set(preset + BREAK_NS, **lines)
     schedule.set(preset + 2 * BREAK_NS, preset_g=1)
@@ -211,28 +203,28 @@ def array(mode=None, code=None, ramp_cycles=CROSSING_CYCLES):
 def main(argv):
     root = Path(__file__).resolve().parent.parent
     code = datasheet_code(root)
-    held = {"powerup": HELD}
-    for name, make in (("macro", macro), ("powerup", powerup), ("leakage", leakage)):
+    for name, make in (("macro", macro), ("leakage", leakage)):
         schedule = make(code)
         out = Path(argv[1]) / name
         out.mkdir(parents=True, exist_ok=True)
-        (out / "stimulus.inc").write_text(f"* input sources of the {name} bench, written by benches/stimulus.py\n" + schedule.sources(held.get(name, ())))
         info = dict(schedule.events, period_ns=PERIOD_NS, cycles=len(schedule.cycles), code=code,
                     patterns=[pattern(row) for row in range(16)], stop_ns=(len(schedule.cycles) + 1) * PERIOD_NS)
+        (out / "stimulus.inc").write_text(f"* input sources of the {name} bench, written by benches/stimulus.py\n"
+                                          + schedule.sources() + f".param stop_ns={info['stop_ns']:g}\n")
         (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
         print(f"{name}: {len(schedule.cycles)} cycles, {info['stop_ns']:.0f} ns, skew code {code}")
 
     # mode and code from the deck's parameters mode0, mode1 and code
-    schedule = array()
-    out = Path(argv[1]) / "array"
-    out.mkdir(parents=True, exist_ok=True)
-    marks = " ".join(f"{name}={value:g}" for name, value in schedule.marks.items())
-    (out / "stimulus.inc").write_text("* input sources of the array benches, written by benches/stimulus.py\n"
-                                      + schedule.sources() + f".param {marks}\n")
-    info = dict(schedule.marks, period_ns=PERIOD_NS, code=code)
-    (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
-    print(f"array: {schedule.marks['stop_ns']:.0f} ns, mode and code from the deck")
-
+    for name, cycles in (("release", CROSSING_CYCLES), ("powerup", RESOLVED_CYCLES)):
+        schedule = array(ramp_cycles=cycles)
+        out = Path(argv[1]) / name
+        out.mkdir(parents=True, exist_ok=True)
+        marks = " ".join(f"{mark}={value:g}" for mark, value in schedule.marks.items())
+        (out / "stimulus.inc").write_text(f"* input sources of the {name} bench, written by benches/stimulus.py\n"
+                                          + schedule.sources() + f".param {marks}\n")
+        info = dict(schedule.marks, period_ns=PERIOD_NS, code=code)
+        (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
+        print(f"{name}: {schedule.marks['stop_ns']:.0f} ns, mode and code from the deck")
 
 if __name__ == "__main__":
     main(sys.argv)

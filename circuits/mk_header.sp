@@ -48,9 +48,9 @@ xsip slew slew_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xsin slew slew_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * slew reference
-* 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. one unit of ten sinks the
-* replica current, so the switch carries about 4 ua and vdda rises 10 to 90 % in about 180 ns. rppd moves
-* 10 % over the resistor corners, rhigh 25 %.
+* 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. one unit of eight sinks the
+* replica current, and vdda with the array's 0.9 pf rises 10 to 90 % in about 200 ns. rppd moves 10 % over
+* the resistor corners, rhigh 25 %.
 xref_en ref_top slew_b vdd vdd sg13_lv_pmos w=1u l=0.18u
 xref ref_top bias vss rppd w=0.5e-6 l=13.5e-6 b=7
 xbias_off bias slew_b vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -62,9 +62,6 @@ xm_in4 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in5 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in6 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in7 bias bias vss vss sg13_lv_nmos w=2u l=2u
-xm_in8 bias bias vss vss sg13_lv_nmos w=2u l=2u
-xm_in9 bias bias vss vss sg13_lv_nmos w=2u l=2u
-xm_in10 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_out gate bias vss vss sg13_lv_nmos w=2u l=2u
 
 * vdda detector

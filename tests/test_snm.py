@@ -24,7 +24,7 @@ def write_table(path, names, columns):
 
 def run_post(script, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+    return subprocess.run([sys.executable, "-m", f"benches.{Path(script).stem}"], env=environment, cwd=ROOT,
                           capture_output=True, text=True)
 
 
