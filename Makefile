@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
 STIMULI := build/macro/stimulus.inc build/leakage/stimulus.inc build/release/stimulus.inc build/powerup/stimulus.inc
 
-.PHONY: all macro setup stimuli decks tables test unit signoff pending clean
+.PHONY: all macro setup stimuli decks tables crossings test unit signoff pending clean
 
 all: macro
 
@@ -31,6 +31,11 @@ $(TABLES) &: modest_key/tables.py signoff/modest_key.limits.toml
 # the whole macro at the typical corner: start-up word, mask and figures
 macro: setup stimuli
 	signoff sim $(CONFIG) macro --corner tt
+
+# each block's shortest bench at the crossings of the ranges that CI's corners leave out; not part of CI
+CROSSINGS := ff_hot_low,ff_cold_low,ss_hot_high,sf_cold,fs_hot,ss_passives_fast,ff_passives_slow
+crossings: setup stimuli
+	signoff sim $(CONFIG) header rsnm write_margin release read_path ctrl_timing skew_ref --corner $(CROSSINGS) --out build/crossings
 
 unit: setup stimuli
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,6 @@ ctrl_timing: mk_ctrl and mk_decoder through preset, release, clear, read and wri
 .include circuits/mk_decoder.sp
 .include circuits/mk_ctrl.sp
 
-.option method=gear reltol=1e-4
 
 * one wordline: the access gates of 16 cells
 .subckt ctrl_timing_wl wl vss
@@ -155,7 +154,7 @@ cblbz blb_z vss 20f
 * estimated wire
 cblbs blb_s vss 20f
 
-.tran 5p 345n 0 0.2n uic
+.tran 5p 345n 0 0.1n uic
 
 .control
 save v(vdd) v(clk) v(preset) v(ck) v(pre_n) v(wle) v(sae) v(wen) v(hold) v(preset_g)
@@ -328,6 +327,7 @@ echo "pre_write_gap_ns = $&pre_write_gap_ns"
 echo "wl_errors = $&wl_errors"
 echo "ctrl_errors = $&ctrl_errors"
 echo "hold_powerup = $&hold_powerup"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 
 .end

@@ -116,11 +116,10 @@ xbblz bl2_z sw_src vdd vss sg13g2_buf_1
 xbblbs blb2_s sw_src vdd vss sg13g2_buf_1
 xbwlp wlp wlp_src vdd vss sg13g2_buf_1
 
-.option method=gear reltol=1e-4
 
 .control
 save v(vdd) v(bl) v(blb) v(wl0) v(sae) v(q) v(xcell0.q) v(bl2) v(blb2) v(blb2_s) v(vsk) v(vz)
-tran 5p 100n
+tran 5p 100n 0 0.1n
 
 let half = v(vdd)[0]/2
 let split = v(bl) - v(blb)
@@ -166,6 +165,7 @@ meas tran vskv find v(vsk) at=$&tset
 let vsk_drop_mv = 1e3*(v(vdd)[0]/16 - vskv)
 
 print t_write_ns t_split_ns split_at_sae_mv t_sae_q_ns read_ok bl_settle_mv vsk_drop_mv
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 
 .end

@@ -23,11 +23,10 @@ xdut ref_en skew0 skew1 skew2 skew3 vsk vz vdd_ref 0 mk_skew_ref
 cvsk vsk 0 0.5p
 cvz vz 0 0.5p
 
-.option method=gear reltol=1e-4
 
 .control
 save v(vdd) v(vsk) i(vref)
-tran 0.1n 250n
+tran 0.1n 250n 0 0.1n
 let vd = v(vdd)[0]
 let lsb = vd/256
 meas tran vsk0 find v(vsk) at=49.9n
@@ -58,5 +57,6 @@ end
 let vsk_err_lsb_max = err
 let i_string_ua = istring*1e6
 print vsk_c0_mv vsk_c1_mv vsk_c2_mv vsk_c4_mv vsk_c8_mv vsk_c15_mv vsk_err_lsb_max i_string_ua
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

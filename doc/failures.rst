@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix.
+Each entry is a failure met while the macro was built, with its cause and the fix. A run is named by its bench,
+corner and sample; runs by hand are copies of the deck that signoff wrote, changed as the entry says.
 
 Kit buffers wired backwards in the macro bench
    The first macro bench connected the input buffers as (input, output), and every pin floated near mid-rail at
@@ -47,29 +48,119 @@ Input edges from XSPICE sources
    input edge (50 ns, the rising PRESET). Plain PWL sources, written by the stimulus script, passed that edge.
 
 Macro runs with mismatch stop during the VDDA ramp
-   Open. Every macro and stability run with mismatch stops with 'timestep too small', mostly between 220 and
-   530 ns, while VDDA rises and the cells resolve; two runs stopped at the first clock edge near 21 ns. Gear
-   integration (also at reltol 1e-4 and with maxord 2), rshunt, itl4 = 100, xmu = 0.3, trtol = 1 and the dense
-   solver each failed the same way, and the dense solver failed at the operating point. Mismatch turned off in
-   the cells alone, or in the periphery alone, still failed. The array alone behind the header, with mismatch,
-   ramps to VDD cleanly. A raw dump of the tt run that stopped at 358 ns shows the decoder's address latches
-   and their enable alternating by about 0.1 V from one 2 ns time point to the next, with the clock net and the
-   supply current alternating in sign too. A maximum step of 0.2 ns carried that run past 420 ns, but in the
-   macro bench the same setting still stopped at 491 ns in sample 1 and at 54 ns in sample 2. The cause is not
-   found yet.
+   Every whole-macro run with mismatch stopped with 'timestep too small', at the time the review reported (macro,
+   tt, samples 1 and 2, gear, 0.5 ns step: 1522 and 1951 ns). The stop was reproduced in 40 s on the header
+   bench with the kit's mismatch, whose 256 cells stopped at 70 to 103 ns at tt in all 8 seeds tried (hand runs,
+   seeds 1 to 8). With floating-point traps enabled the first invalid operation was found inside the PSP model,
+   in the junction part, on an access device of a closed row: the square root of a value just below zero, at a
+   Newton iterate where the node voltages had already grown to 1e8 V. The iterates before it swung by tenths of a
+   volt for many iterations. ngspice raises the iteration limit of a time point to at least 100, and the OSDI
+   models evaluate every retry at the last iterate, so one Newton step that runs away is never recovered and the
+   step shrinks to nothing. The node that ngspice names is only the first node of the netlist, because every node
+   is NaN by then.
+   The runaway starts where a cell regenerates within one time step: at the stop a cell node moved 0.14 V in one
+   accepted step while VDDA was at 0.75 V (header bench, ss, -40 C). The step control lets the step grow to its
+   maximum while a cell sits near its metastable point, and the snap then falls inside a step that is longer than
+   the cell's regeneration time. Failure rates on the header bench (8 to 40 seeds each): at tt 8 of 8 runs stopped
+   with a 0.5 ns maximum step, 1 of 8 with 0.25 ns and none with 0.2 ns; at ss, -40 C 16 of 16 stopped with
+   0.2 ns, 8 of 16 with 0.15 ns, 1 of 8 with 0.13 ns and none of 40 with 0.1 ns. Tried without effect at 0.5 ns:
+   mismatch of width and length off, of threshold and mobility off, induced gate noise off in a copy of the
+   model, 128 fF on the bitlines, bitlines held by ideal sources, the iteration limit, trtol = 1, chgtol down to
+   1e-17, and the first-order method, which stopped earlier. A reltol of 1e-4 halved the stops at tt.
+   Every transient now has a 0.1 ns maximum step. The whole macro then ran with mismatch for the first time:
+   both samples at tt and sample 1 at ss met every row (macro, tt and ss, 2360 ns schedule and, at tt, the
+   1940 ns one). Sample 2 at ss still stopped at 1862 ns, near the end of the third ramp.
 
-Header ramp too fast at fs
-   Open. VDDA rises 10 to 90 % in 80.4 ns at fs, against at least 120 ns. The VDDA detector's NMOS is
-   relatively strong at fs and fires the boost pull-down early. A trial at fs alone gave 99 ns with the
-   detector NMOS at L = 10 um and 118 ns at 20 um. About 30 um, rerun at every corner, is the next step.
+Sense amplifier latches metastable at the operating point
+   The set-reset latch of every sense amplifier has no input that sets it while SAE is low, so the operating
+   point left all 16 at the metastable point (0.57 to 0.61 V), drawing 14.6 uA each at tt, and they resolved
+   together at the first disturbing edge; a release run at ff stopped there at 40.3 ns. A nodeset did not hold
+   them. The macro and array fixtures now start each latch from the last word read (0) with an .ic, and the
+   control's hold latch from its set state.
 
-Skew lost in the release bench
-   Open. When VDDA crosses 0.3 V the two nodes of every sampled cell are equal (40 to 104 mV of common mode)
-   in the skewed cases too, so the error against the skew target is 116 mV at tt. Whether the skew never reaches
-   the bitlines in that bench or is lost at release is not known yet.
+Post scripts that could not import the project
+   Started by signoff as `python3 benches/NAME.py`, a post script finds benches/ on its path but not the
+   project's root, so the first whole-macro runs with mismatch ended with 'No module named modest_key' after
+   the simulation had finished (macro, tt and ss). Every post script is now started as a module
+   (`python3 -m benches.NAME`), and the unit tests start them the same way.
 
-Planted fault on the access width does not fail its row
-   Open. Drawing the access devices at the pull-down's width lowers the worst read noise margin of the
-   Monte Carlo array only from 112.4 to 109.0 mV (fs, 85 C, 1.08 V), still above 80 mV. The margin of this
-   cell is far less sensitive to the cell ratio than the plan assumed. The fault stays in the configuration and
-   on the pending list, and the design is not weakened to make it fail.
+Header ramp spread over the corners
+   The landed header took its slew current from a 0.15 by 250 um NMOS pair, and its VDDA detector ended the slew
+   early at fs, so VDDA rose 10 to 90 % in 80 ns at fs and 215 ns at sf. Trials at fs with the detector NMOS at
+   L = 10 and 20 um gave 99 and 118 ns. The header was redrawn: an rppd resistor sets a reference current, a
+   mirror sinks it from a half-size replica of the switch held as a diode through the ramp, so the switch
+   charges VDDA at a set current, and a detector that compares VDD - VDDA with a PMOS diode stops the slew
+   through a latch. The notes below are the attempts on the way.
+
+Header mirror output as a series stack
+   Ten series units as the mirror output left nine nodes floating between off devices while PWR_EN was low, and
+   the operating point went to NaN at ss, -40 C after gmin and source stepping failed (header bench by hand). A
+   single output device replaced the stack.
+
+Header VDDA detector on the switch gate
+   Two PMOS on the switch gate, one sourced from VDD and one from VDDA, carried only nA at the ramp's gate level,
+   so the detector output crept for about 100 ns and VDDA_OK came 110 ns after VDDA reached 90 % (header bench,
+   tt, by hand). The detector now has a PMOS diode of its own and its sinks come from the rppd reference, and
+   VDDA_OK came 2.5 ns after VDDA reached 99 %.
+
+Header Miller slew set by its pre-pull
+   With the replica released after the pull-down pulse, the gate settled to its Miller level slowly and the ramp
+   followed the pulse current: 217, 274 and 153 ns at tt, ss and ff, but 82 ns at tt with a half-size replica and
+   70 ns at ff with the pulse device twice as wide (header bench by hand). A 7 by 7 um MIM Miller capacitor
+   widened the spread, because the capacitor corners follow the resistor corners. The replica now stays a diode
+   through the ramp.
+
+Header latch flipped inside one time step
+   At ss, -40 C the detector latch set within one 0.5 ns step with its input at 0 V, while 256 cells resolved
+   and pulled VDDA from 0.84 to 0.68 V, which cut the ramp short at 0.78·VDD (header bench). A weakened pull-up
+   on the latch (0.3/0.18, for leakage) had let it flip, and it went back to 0.6/0.13.
+
+Header switch current above the replica current
+   With the replica held as a diode the switch drew about 2.85 times the replica current, and the first sink
+   gave ramps of 40 to 86 ns (header bench by hand). A tenth of the reference current and a 9 ns pull-down pulse
+   gave 140 to 279 ns over the corners.
+
+Header bench lighter than the array
+   The header bench carried the header's own 300 fF of wire but not the 300 fF supply grid that mk_array adds,
+   so VDDA rose 10 to 90 % in 244 ns at tt and 338 ns at ss, -40 C in the whole macro (macro, tt and ss,
+   sample 1) against 178 and 271 ns on the bench. The bench now carries the grid too, which gave 303 ns at ss,
+   -40 C, and the mirror input went from ten units to seven. The ramp is now 144 to 271 ns over the corners and
+   both temperature ends, 181 to 195 ns at tt (header, tt, ss and ff).
+
+Header static current with PWR_EN low
+   Open. At ff, 85 C the header draws 142 nA from VDD with PWR_EN low, 91 nA of it the switch's own off leakage at
+   L = 0.18 um (320 nA at 0.13 um) (header, ff, 85 C). No row holds this current. A longer or narrower switch
+   costs the 1 % hold of VDDA under reads, so a stacked switch or a gate driven above VDD would be needed. With
+   PWR_EN high the header draws 48 nA at ff, 85 C.
+
+Skew lost at release
+   The landed release bench printed 99.7 to 156 mV because a failed meas kept its old value. Measured in Python
+   on the array fixture, the landed circuit lost 11.0 mV at tt, 11.8 mV at ss and 8.2 mV at ff at code 15
+   (release, 0.5 ns step). VSK dipped 11 to 15 mV while the wordlines fell, against 4 mV on VZ, because VSK sits
+   behind (c+1) string units and VZ behind a switch alone. A zero string of the same units, tapped by the same
+   selects, gives VZ the same source resistance, and the dip became common-mode (the difference within 0.1 mV of
+   its preset value at 130 ns). A loss of about a tenth of the skew remains: after its access device is cut off,
+   each node is pulled down by about a tenth of the rest of the wordline fall, and the node on the VSK side is
+   cut off VSK higher on the wordline. No source impedance removes it. Zero-string units of 2.5 and 3.6 times the
+   resistance did not settle VZ within the preset and were dropped.
+
+Skew string shortened to 230 units, and restored
+   A string of 233 and then 230 units put the bitline at (c+1)·VDD/230 so that the cells kept (c+1)·VDD/256, and
+   gave 0.34 mV at tt, 0.46 mV at ss and 10.8 mV at ff (release, 0.5 ns step). The string went back to 256 units,
+   because the bitline voltage of a skewed power-up is (c+1)·VDD/256 by definition. With the zero string the error
+   is 5.5 mV at code 15 and 0.61 mV at the datasheet code at tt (release, tt, 0.1 ns step), and the row stays open.
+   At ff, 85 C the cells already regenerate by VDDA = 0.3 V, and the floating high node leaks for the 60 ns
+   between cut-off and ramp, so the figure there also measures that leak. The node difference at VDDA = 0.1 V is
+   printed beside it.
+
+Planted fault on the access width did not fail its row
+   Drawing the access devices at the pull-down's width only takes the current ratio from 1.42 to 1.0, so the
+   worst read noise margin stayed at 109 mV (rsnm, fs, 85 C). The fault now swaps the access and pull-down widths,
+   a current ratio of 0.70 at tt; under it the rsnm bench gives 59.25 mV at fs, 85 C, sample 2, and 67.36 mV at
+   ff, 85 C, sample 2, against 112.36 mV for the clean cell in the same run.
+
+Bitcell ratio quoted as a width ratio
+   The cell's comment claimed a cell ratio near 2 for a pull-down at twice the access width. The drain current
+   tables give a current ratio of 1.31 to 1.49 over the corners. The rsnm runs at all five corners still give
+   at least 112.36 mV (fs, 85 C, sample 2) and the write margin at sf at least 251.68 mV (-40 C, sample 1), so
+   no size changed, and every comment now cites the table currents.
