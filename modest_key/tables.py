@@ -6,6 +6,8 @@ Writes OUTDIR/gmid_CORNER_DEVICE.csv (against VGS at VDS = VDD/2, W = 1 um, a fe
 OUTDIR/delay.csv (a minimum inverter into a fan-out of four and into 10 fF, at tt, ss and ff) and
 OUTDIR/id_CORNER.csv (drain current by width and length at |VGS| = |VDS| = VDD, and the off current
 at VGS = 0 at the corner's temperature and at 85 C, at every corner of the limits file).
+OUTDIR/id_extra_CORNER.csv holds the same currents for the sizes in circuits/ that the grid lacks, and
+OUTDIR/id_stack_CORNER.csv the current of the series stacks in circuits/, every gate on and VDD across the stack.
 """
 
 import csv
@@ -25,6 +27,24 @@ GMID_CORNERS = ["tt", "ss", "ff"]
 ID_WIDTHS_UM = [0.15, 0.2, 0.3, 0.4, 0.45, 0.6, 0.8, 1.0, 1.6, 2.0]
 ID_LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0]
 HOT = 85
+# sizes in circuits/ off the grid above, with their finger count, and last the header switch at minimum length
+EXTRA_SIZES = [
+    ("nmos", 0.5, 0.13, 1), ("nmos", 1.2, 0.13, 1), ("nmos", 1.5, 0.13, 1), ("nmos", 4.0, 0.13, 1),
+    ("nmos", 6.0, 0.13, 1), ("nmos", 0.15, 0.35, 1), ("nmos", 0.15, 2.0, 1), ("nmos", 0.15, 3.0, 1),
+    ("nmos", 2.0, 2.0, 1),
+    ("pmos", 1.2, 0.13, 1), ("pmos", 1.5, 0.13, 1), ("pmos", 2.5, 0.13, 1), ("pmos", 3.0, 0.13, 1),
+    ("pmos", 4.0, 0.13, 1), ("pmos", 0.3, 0.18, 1), ("pmos", 1.0, 0.18, 1), ("pmos", 0.3, 0.35, 1),
+    ("pmos", 0.15, 2.0, 1), ("pmos", 0.3, 3.0, 1),
+    ("pmos", 48.0, 0.18, 8), ("pmos", 96.0, 0.18, 16), ("pmos", 96.0, 0.13, 16),
+]
+# series stacks of the gates in circuits/: device, width, length, devices in series
+STACKS = [
+    ("nmos", 0.3, 0.13, 2), ("nmos", 0.45, 0.13, 2), ("nmos", 0.6, 0.13, 2), ("nmos", 0.8, 0.13, 2),
+    ("nmos", 1.0, 0.13, 2), ("nmos", 1.2, 0.13, 2), ("nmos", 0.45, 0.13, 3), ("nmos", 0.6, 0.13, 3),
+    ("nmos", 1.2, 0.13, 3), ("nmos", 1.5, 0.13, 3), ("nmos", 2.0, 0.13, 3), ("nmos", 4.0, 0.13, 4),
+    ("pmos", 0.6, 0.13, 2), ("pmos", 0.8, 0.13, 2), ("pmos", 1.0, 0.13, 2), ("pmos", 1.2, 0.13, 2),
+    ("pmos", 1.2, 0.13, 3), ("pmos", 2.0, 0.13, 3),
+]
 DEVICES = {"nmos": ("sg13_lv_nmos", 1), "pmos": ("sg13_lv_pmos", -1)}
 OPERATING_POINT = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth"]
 
@@ -204,6 +224,78 @@ def id_rows(names, corner_currents, hot_currents):
     return columns, rows
 
 
+def extra_deck(corner):
+    """As id_deck, for EXTRA_SIZES; a device of several fingers gets ng, and w stays its total width."""
+    vdd = VDD[corner]
+    lines = [f"drain current of the other sizes\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    names = []
+    for device, width, length, fingers in EXTRA_SIZES:
+        name, sign = DEVICES[device]
+        source, on_gate = ("0", "vdd") if sign > 0 else ("vdd", "0")
+        drain = "vdd" if sign > 0 else "0"
+        split = f" ng={fingers}" if fingers > 1 else ""
+        for state, gate in (("on", on_gate), ("off", source)):
+            index = len(names)
+            lines.append(f"v{index} d{index} {drain} 0")
+            lines.append(f"xm{index} d{index} {gate} {source} {source} {name} w={width}u l={length}u{split}")
+            names.append((device, width, length, fingers, state))
+    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
+              for start in range(0, len(names), 20)]
+    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
+               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
+
+
+def extra_rows(names, corner_currents, hot_currents):
+    """Rows of id_extra_CORNER.csv: the columns of id_CORNER.csv with the finger count after the length."""
+    table = {}
+    for (device, width, length, fingers, state), current, hot in zip(names, corner_currents, hot_currents):
+        key = (device, width, length, fingers)
+        row = table.setdefault(key, {"device": device, "w_um": width, "l_um": length, "fingers": fingers})
+        if state == "on":
+            row["id_ua"] = significant(current * 1e6)
+            row["id_ua_um"] = significant(current * 1e6 / width)
+        else:
+            row["ioff_na_um"] = significant(current * 1e9 / width)
+            row[f"ioff_{HOT}c_na_um"] = significant(hot * 1e9 / width)
+    columns = ["device", "w_um", "l_um", "fingers", "id_ua", "id_ua_um", "ioff_na_um", f"ioff_{HOT}c_na_um"]
+    rows = list(table.values())
+    if any(set(row) != set(columns) for row in rows):
+        raise ValueError("a device lacks its on or off current")
+    return columns, rows
+
+
+def stack_deck(corner):
+    """Each stack of STACKS between its own drain source and the rail, every gate on, bulks on the source rail."""
+    vdd = VDD[corner]
+    lines = [f"drain current of series stacks\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    names = []
+    for device, width, length, series in STACKS:
+        name, sign = DEVICES[device]
+        rail, gate = ("0", "vdd") if sign > 0 else ("vdd", "0")
+        index = len(names)
+        lines.append(f"v{index} d{index} {'vdd' if sign > 0 else '0'} 0")
+        nodes = [f"d{index}"] + [f"s{index}_{step}" for step in range(1, series)] + [rail]
+        for step in range(series):
+            lines.append(f"xm{index}_{step} {nodes[step]} {gate} {nodes[step + 1]} {rail} {name} w={width}u l={length}u")
+        names.append((device, width, length, series))
+    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
+              for start in range(0, len(names), 20)]
+    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
+               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
+
+
+def stack_rows(names, currents):
+    """Rows of id_stack_CORNER.csv: the current of each stack in uA."""
+    if len(currents) != len(names):
+        raise ValueError(f"{len(names)} stacks but {len(currents)} currents")
+    columns = ["device", "w_um", "l_um", "series", "id_ua"]
+    return columns, [{"device": device, "w_um": width, "l_um": length, "series": series,
+                      "id_ua": significant(current * 1e6)}
+                     for (device, width, length, series), current in zip(names, currents)]
+
+
 def drain_currents(corner, folder):
     deck, names = id_deck(corner)
     corner_currents, hot_currents = parse_currents(ngspice(deck, folder), len(names))
@@ -235,6 +327,18 @@ def main(argv):
         for corner in CORNERS:
             columns, rows = drain_currents(corner, folder)
             with open(out / f"id_{corner}.csv", "w", newline="") as stream:
+                writer = csv.DictWriter(stream, columns)
+                writer.writeheader()
+                writer.writerows(rows)
+            deck, names = extra_deck(corner)
+            columns, rows = extra_rows(names, *parse_currents(ngspice(deck, folder), len(names)))
+            with open(out / f"id_extra_{corner}.csv", "w", newline="") as stream:
+                writer = csv.DictWriter(stream, columns)
+                writer.writeheader()
+                writer.writerows(rows)
+            deck, names = stack_deck(corner)
+            columns, rows = stack_rows(names, parse_currents(ngspice(deck, folder), len(names))[0])
+            with open(out / f"id_stack_{corner}.csv", "w", newline="") as stream:
                 writer = csv.DictWriter(stream, columns)
                 writer.writeheader()
                 writer.writerows(rows)

@@ -123,3 +123,59 @@ def test_rows_per_width():
 def test_row_without_off_current_fails():
     with pytest.raises(ValueError):
         tables.id_rows([("nmos", 0.15, 0.13, "on")], [82e-6], [78e-6])
+
+
+# sizes off the grid
+def test_extra_deck_gives_fingers_only_where_there_are_several():
+    deck, names = tables.extra_deck("tt")
+    assert len(names) == 2 * len(tables.EXTRA_SIZES)
+    lines = deck.splitlines()
+    switch = names.index(("pmos", 96.0, 0.18, 16, "on"))
+    nmos = names.index(("nmos", 1.2, 0.13, 1, "off"))
+    assert f"xm{switch} d{switch} 0 vdd vdd sg13_lv_pmos w=96.0u l=0.18u ng=16" in lines
+    assert f"xm{nmos} d{nmos} 0 0 0 sg13_lv_nmos w=1.2u l=0.13u" in lines
+    assert "option temp=85" in lines
+
+
+def test_extra_rows_per_um_of_total_width():
+    names = [("pmos", 96.0, 0.18, 16, "on"), ("pmos", 96.0, 0.18, 16, "off")]
+    columns, rows = tables.extra_rows(names, [12.81e-3, 1.28e-9], [12.0e-3, 2.0e-8])
+    assert columns[:4] == ["device", "w_um", "l_um", "fingers"]
+    (row,) = rows
+    assert row["fingers"] == 16
+    assert row["id_ua"] == pytest.approx(12810)
+    assert row["id_ua_um"] == pytest.approx(133.4, abs=0.1)
+    assert row["ioff_na_um"] == pytest.approx(0.01333, abs=1e-5)
+    assert row["ioff_85c_na_um"] == pytest.approx(0.2083, abs=1e-4)
+
+
+def test_extra_row_without_off_current_fails():
+    with pytest.raises(ValueError):
+        tables.extra_rows([("nmos", 1.2, 0.13, 1, "on")], [488e-6], [470e-6])
+
+
+# series stacks
+def test_stack_deck_chains_the_devices_to_the_rail():
+    deck, names = tables.stack_deck("tt")
+    assert len(names) == len(tables.STACKS)
+    lines = deck.splitlines()
+    nmos = names.index(("nmos", 0.45, 0.13, 3))
+    pmos = names.index(("pmos", 1.2, 0.13, 2))
+    assert f"v{nmos} d{nmos} vdd 0" in lines
+    assert f"xm{nmos}_0 d{nmos} vdd s{nmos}_1 0 sg13_lv_nmos w=0.45u l=0.13u" in lines
+    assert f"xm{nmos}_1 s{nmos}_1 vdd s{nmos}_2 0 sg13_lv_nmos w=0.45u l=0.13u" in lines
+    assert f"xm{nmos}_2 s{nmos}_2 vdd 0 0 sg13_lv_nmos w=0.45u l=0.13u" in lines
+    assert f"v{pmos} d{pmos} 0 0" in lines
+    assert f"xm{pmos}_1 s{pmos}_1 0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u" in lines
+
+
+def test_stack_rows_in_microamperes():
+    columns, rows = tables.stack_rows([("nmos", 0.45, 0.13, 3)], [6.072e-5])
+    assert columns == ["device", "w_um", "l_um", "series", "id_ua"]
+    assert rows[0]["series"] == 3
+    assert rows[0]["id_ua"] == pytest.approx(60.72)
+
+
+def test_stack_rows_with_a_current_missing_fail():
+    with pytest.raises(ValueError):
+        tables.stack_rows([("nmos", 0.45, 0.13, 3), ("nmos", 0.3, 0.13, 2)], [6.072e-5])
