@@ -72,15 +72,17 @@ def cell_nodes(top):
 def skew_ref():
     lines = [MARK, ".subckt mk_skew_ref ref_en skew0 skew1 skew2 skew3 vsk vz vdd vss", "",
              "* enable",
-             "* minimum inverter, it drives only the enable and pull-down gates",
+             "* minimum inverter, it drives only the enable and pull-down gates, 64.4 uA up and 82.2 uA down (id_tt)",
              "xenp en_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
              "xenn en_b ref_en vss vss sg13_lv_nmos w=0.15u l=0.13u",
              "* wide, so its on-resistance costs under 0.15 lsb of gain at code 15",
+             "* 823.7 uA at full drive (id_extra_tt, 498.7 at ss) against the string's 12 uA",
              "xtop top en_b vdd vdd sg13_lv_pmos w=4u l=0.13u",
-             "* takes 0.5 pf of vsk to vss in a few ns while the string is off",
+             "* takes 0.5 pf of vsk to vss in a few ns while the string is off, 116.9 uA (id_tt, 65.2 at ss)",
              "xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u", "",
              "* rppd string, unit 1 at vss",
-             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance"]
+             "* identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance",
+             "* no table applies to rppd"]
     for unit in range(1, UNITS + 1):
         low = "vss" if unit == 1 else f"t{unit - 1}"
         high = "top" if unit == UNITS else f"t{unit}"
@@ -88,20 +90,23 @@ def skew_ref():
     lines += ["", "* zero string, with both ends at vss and no current",
               "* vz takes the same tap as vsk, so both see the same source resistance at every code. the closing",
               "* wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode.",
-              "* above the last tap one long resistor stands for the other units, since only its value matters here"]
+              "* above the last tap one long resistor stands for the other units, since only its value matters here",
+              "* no table applies to rppd"]
     for unit in range(1, TAPS + 1):
         low = "vss" if unit == 1 else f"z{unit - 1}"
         lines.append(f"xz{unit} {low} z{unit} vss rppd w=0.5e-6 l=0.5e-6")
     lines.append(f"xztail z{TAPS} vss vss rppd w=0.5e-6 l={TAIL_UM}e-6")
     lines += ["", "* tap switches, code c puts tap c+1 on vsk",
-              "* no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)"]
+              "* no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)",
+              "* 191.4 uA at full drive (id_extra_tt, 107.8 at ss)"]
     lines += [f"xtap{code} vsk sel{code} t{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]
-    lines += ["* twins on the zero string"]
+    lines += ["* twins on the zero string, the same 191.4 uA (id_extra_tt)"]
     lines += [f"xztap{code} vz sel{code} z{code + 1} vss sg13_lv_nmos w=0.5u l=0.13u" for code in range(TAPS)]
-    lines += ["* twin of the vsk pull-down, holds vz at vss while the string is off",
+    lines += ["* twin of the vsk pull-down, holds vz at vss while the string is off, 116.9 uA (id_tt)",
               "xvzoff vz en_b vss vss sg13_lv_nmos w=0.3u l=0.13u",
               "* estimated wire", "cvsk vsk vss 20f", "* estimated wire", "cvz vz vss 20f", "",
-              "* static decode at minimum size, since a code has 40 ns to settle", "", "* code complements"]
+              "* static decode at minimum size, since a code has 40 ns to settle", "", "* code complements",
+              "* 64.4 uA up and 82.2 uA down (id_tt)"]
     for bit in range(4):
         lines += [f"xb{bit}p skew{bit}_b skew{bit} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
                   f"xb{bit}n skew{bit}_b skew{bit} vss vss sg13_lv_nmos w=0.15u l=0.13u"]
@@ -110,7 +115,8 @@ def skew_ref():
         return f"skew{bit}" if value else f"skew{bit}_b"
 
     lines += ["", "* low predecode, gated by ref_en so that every tap switch opens while the string is off",
-              "* nand3 stacks at 3x the inverter width"]
+              "* nand3 stacks at 3x the inverter width, 60.7 uA down the stack (id_stack_tt, 33.0 at ss) against the",
+              "* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)"]
     for low in range(4):
         inputs = [("a", "ref_en"), ("b", level(1, low >> 1)), ("c", level(0, low & 1))]
         lines += [f"xl{name}{low}p low{low}_b {gate} vdd vdd sg13_lv_pmos w=0.3u l=0.13u" for name, gate in inputs]
@@ -119,7 +125,8 @@ def skew_ref():
                   f"xlc{low}n low{low}_y {inputs[2][1]} vss vss sg13_lv_nmos w=0.45u l=0.13u",
                   f"xli{low}p low{low} low{low}_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
                   f"xli{low}n low{low} low{low}_b vss vss sg13_lv_nmos w=0.15u l=0.13u"]
-    lines += ["", "* high predecode", "* nand2 stacks at 2x the inverter width"]
+    lines += ["", "* high predecode", "* nand2 stacks at 2x the inverter width, 60.9 uA down the stack (id_stack_tt, 32.8 at ss) against the",
+              "* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)"]
     for high in range(4):
         first, second = level(3, high >> 1), level(2, high & 1)
         lines += [f"xha{high}p high{high}_b {first} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
@@ -128,7 +135,8 @@ def skew_ref():
                   f"xhb{high}n high{high}_x {second} vss vss sg13_lv_nmos w=0.3u l=0.13u",
                   f"xhi{high}p high{high} high{high}_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
                   f"xhi{high}n high{high} high{high}_b vss vss sg13_lv_nmos w=0.15u l=0.13u"]
-    lines += ["", "* tap selects", "* nand2 stacks at 2x the inverter width"]
+    lines += ["", "* tap selects", "* nand2 stacks at 2x the inverter width, 60.9 uA down the stack (id_stack_tt, 32.8 at ss) against the",
+              "* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)"]
     for code in range(TAPS):
         low, high = f"low{code % 4}", f"high{code // 4}"
         lines += [f"xsa{code}p sel{code}_b {low} vdd vdd sg13_lv_pmos w=0.3u l=0.13u",

@@ -2,16 +2,18 @@
 .subckt mk_skew_ref ref_en skew0 skew1 skew2 skew3 vsk vz vdd vss
 
 * enable
-* minimum inverter, it drives only the enable and pull-down gates
+* minimum inverter, it drives only the enable and pull-down gates, 64.4 uA up and 82.2 uA down (id_tt)
 xenp en_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xenn en_b ref_en vss vss sg13_lv_nmos w=0.15u l=0.13u
 * wide, so its on-resistance costs under 0.15 lsb of gain at code 15
+* 823.7 uA at full drive (id_extra_tt, 498.7 at ss) against the string's 12 uA
 xtop top en_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-* takes 0.5 pf of vsk to vss in a few ns while the string is off
+* takes 0.5 pf of vsk to vss in a few ns while the string is off, 116.9 uA (id_tt, 65.2 at ss)
 xvskoff vsk en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * rppd string, unit 1 at vss
 * identical minimum units keep every tap an exact fraction of the string, whatever the sheet and head resistance
+* no table applies to rppd
 xr1 vss t1 vss rppd w=0.5e-6 l=0.5e-6
 xr2 t1 t2 vss rppd w=0.5e-6 l=0.5e-6
 xr3 t2 t3 vss rppd w=0.5e-6 l=0.5e-6
@@ -273,6 +275,7 @@ xr256 t255 top vss rppd w=0.5e-6 l=0.5e-6
 * vz takes the same tap as vsk, so both see the same source resistance at every code. the closing
 * wordlines pull equal charge from both bitlines of a column, and the dips it makes stay common-mode.
 * above the last tap one long resistor stands for the other units, since only its value matters here
+* no table applies to rppd
 xz1 vss z1 vss rppd w=0.5e-6 l=0.5e-6
 xz2 z1 z2 vss rppd w=0.5e-6 l=0.5e-6
 xz3 z2 z3 vss rppd w=0.5e-6 l=0.5e-6
@@ -293,6 +296,7 @@ xztail z16 vss vss rppd w=0.5e-6 l=186e-6
 
 * tap switches, code c puts tap c+1 on vsk
 * no dc current flows through a tap switch, so its size only sets the settling into 0.5 pf (about 4 ns time constant at code 15)
+* 191.4 uA at full drive (id_extra_tt, 107.8 at ss)
 xtap0 vsk sel0 t1 vss sg13_lv_nmos w=0.5u l=0.13u
 xtap1 vsk sel1 t2 vss sg13_lv_nmos w=0.5u l=0.13u
 xtap2 vsk sel2 t3 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -309,7 +313,7 @@ xtap12 vsk sel12 t13 vss sg13_lv_nmos w=0.5u l=0.13u
 xtap13 vsk sel13 t14 vss sg13_lv_nmos w=0.5u l=0.13u
 xtap14 vsk sel14 t15 vss sg13_lv_nmos w=0.5u l=0.13u
 xtap15 vsk sel15 t16 vss sg13_lv_nmos w=0.5u l=0.13u
-* twins on the zero string
+* twins on the zero string, the same 191.4 uA (id_extra_tt)
 xztap0 vz sel0 z1 vss sg13_lv_nmos w=0.5u l=0.13u
 xztap1 vz sel1 z2 vss sg13_lv_nmos w=0.5u l=0.13u
 xztap2 vz sel2 z3 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -326,7 +330,7 @@ xztap12 vz sel12 z13 vss sg13_lv_nmos w=0.5u l=0.13u
 xztap13 vz sel13 z14 vss sg13_lv_nmos w=0.5u l=0.13u
 xztap14 vz sel14 z15 vss sg13_lv_nmos w=0.5u l=0.13u
 xztap15 vz sel15 z16 vss sg13_lv_nmos w=0.5u l=0.13u
-* twin of the vsk pull-down, holds vz at vss while the string is off
+* twin of the vsk pull-down, holds vz at vss while the string is off, 116.9 uA (id_tt)
 xvzoff vz en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * estimated wire
 cvsk vsk vss 20f
@@ -336,6 +340,7 @@ cvz vz vss 20f
 * static decode at minimum size, since a code has 40 ns to settle
 
 * code complements
+* 64.4 uA up and 82.2 uA down (id_tt)
 xb0p skew0_b skew0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xb0n skew0_b skew0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xb1p skew1_b skew1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -346,7 +351,8 @@ xb3p skew3_b skew3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xb3n skew3_b skew3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * low predecode, gated by ref_en so that every tap switch opens while the string is off
-* nand3 stacks at 3x the inverter width
+* nand3 stacks at 3x the inverter width, 60.7 uA down the stack (id_stack_tt, 33.0 at ss) against the
+* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)
 xla0p low0_b ref_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlb0p low0_b skew1_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlc0p low0_b skew0_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -381,7 +387,8 @@ xli3p low3 low3_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xli3n low3 low3_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * high predecode
-* nand2 stacks at 2x the inverter width
+* nand2 stacks at 2x the inverter width, 60.9 uA down the stack (id_stack_tt, 32.8 at ss) against the
+* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)
 xha0p high0_b skew3_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xhb0p high0_b skew2_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xha0n high0_b skew3_b high0_x vss sg13_lv_nmos w=0.3u l=0.13u
@@ -408,7 +415,8 @@ xhi3p high3 high3_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xhi3n high3 high3_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * tap selects
-* nand2 stacks at 2x the inverter width
+* nand2 stacks at 2x the inverter width, 60.9 uA down the stack (id_stack_tt, 32.8 at ss) against the
+* inverter's 82.2 uA, and 64.4 uA up for each pmos (id_tt)
 xsa0p sel0_b low0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsb0p sel0_b high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsa0n sel0_b low0 sel0_x vss sg13_lv_nmos w=0.3u l=0.13u
