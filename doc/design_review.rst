@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below names the case that failed, how serious it is, what changed, and
-the bench or run that covers it. A second reading of the plan added findings 13 and 14. Every bench named here
-exists, but the macro and stability benches have not yet finished a run with mismatch, so their checks have
-produced no figure yet. `signoff/pending` records which rows are still open.
+the bench or run that covers it. A second reading of the plan added findings 13 and 14, and the review of the
+first landing, which ran its failing cases on the landed decks, added findings 15 to 20. `signoff/pending`
+records which rows are still open.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +100,60 @@ produced no figure yet. `signoff/pending` records which rows are still open.
      - An inverter on VDDA cannot trip near 0.9·VDD. Its real trip is near VDD - |Vtp|, so the first rows could
        be read on a partly raised array supply.
      - serious
-     - VDDA_OK is taken from the header's own gate, which keeps slewing after the ramp, together with an
-       inverter pair on VDDA. It asserts only with VDDA above 0.95·VDD.
-     - header bench (vdda_at_ok); macro bench counts a first read with VDDA under 0.95·VDD as a function error
+     - VDDA_OK needs both the header's gate near ground and a detector that compares VDD - VDDA with a PMOS
+       diode and sets a latch, so it asserts only with VDDA near VDD.
+     - header bench (vdda_at_ok, 0.9996·VDD or more at every corner and both temperature ends); macro bench
+       counts a first read with VDDA under 0.95·VDD as a function error (none at tt and ss)
    * - 14
      - The order check t2 <= t1 <= t3 passes when the word read out is wrong or the skew is dead, because such
        faults keep the order.
      - serious
      - Every word read after each power-up is compared with the nodes of its cells just before the read.
      - macro bench (word_node_errors in function_errors); release bench checks the node skew
+   * - 15
+     - No whole-macro run with mismatch finished: with gear and a 0.5 ns maximum step the runs stopped with
+       'timestep too small' at 1522 and 1951 ns at tt, and at other times with every other option set.
+     - serious
+     - The stop is a Newton runaway where a cell, or a latch, regenerates within one time step that is longer
+       than its regeneration time. ngspice keeps iterating a failing time point at least 100 times, and the OSDI
+       models start each retry from the last iterate, so the run never recovers. Every transient now has a
+       0.1 ns maximum step, the bistables that no input sets start from an .ic, and the header's detectors have
+       hysteresis and a latch.
+     - macro, stability, release, leakage and header benches finishing at every corner and sample in signoff
+   * - 16
+     - A width ratio was taken for a current ratio: the cell's ratio of 2 in width is 1.42 in current at tt, and
+       the planted fault (access at the pull-down's width) left 109 mV of read margin at fs against 80 mV.
+     - serious
+     - Drain current tables by width and length at every corner; every device comment cites them. The fault
+       swaps the access and pull-down widths, a current ratio of 0.70.
+     - read_noise_margin under the planted fault: 59.25 mV at fs, 85 C, against 112.36 mV clean
+   * - 17
+     - The release figure of 99.7 to 156 mV was a measuring fault, and the real loss is a gain error: 13 % of the
+       skew at code 2 and 16 % at code 15.
+     - serious
+     - The figure is measured in Python, with tests. VZ comes from a zero string tapped like VSK, so the wordline
+       feedthrough is common-mode. A loss of about a tenth of the skew remains, from each cell's own access
+       device after cut-off, and the node difference at VDDA = 0.3 V and 0.1 V is printed for every case.
+     - release bench at tt, ss and ff, codes 0, datasheet and 15, three modes
+   * - 18
+     - VDDA rose 10 to 90 % in 80 ns at fs and 215 ns at sf, a spread of 2.7, from a long-channel slew device
+       and a detector that ended the slew early at fs.
+     - serious
+     - An rppd reference sets the current that a replica of the switch sinks through the ramp, and a latched
+       VDD - VDDA detector ends it; both detectors have hysteresis. The header bench carries the array's grid.
+     - header bench at every corner and both temperature ends (144 to 271 ns)
+   * - 19
+     - The CPU budget did not close: about 0.35 s of CPU for each ns simulated, and every deck hard-coded its
+       stop time.
+     - serious
+     - Stop times come from the stimulus schedule, one start-up row is read through Q, the ramp waits for
+       VDDA_OK at the slowest corner plus two cycles, release cases end after VDDA passes 0.3 V, stability and
+       release drive the array core alone, and every run prints its CPU seconds. The 0.1 ns step costs more
+       than these cuts save, so the total is still over 200 core-minutes.
+     - per-run CPU seconds of one whole signoff run, totalled in doc/cpu_budget.rst
+   * - 20
+     - The margin decks, the header bench's array and the skew string were hundreds of repeated lines with
+       nothing saying how they were made.
+     - moderate
+     - benches/decks.py writes them, each file says so, and `make decks` rewrites them.
+     - unit test that the committed copies equal what the generator writes

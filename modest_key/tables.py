@@ -149,6 +149,14 @@ def inverter_delay(corner, load, folder):
     raise RuntimeError(f"no delay at {corner}, {load}")
 
 
+def operating_points(count):
+    """Control lines that print the current of every source v0 to v<count-1>, at the corner and at HOT."""
+    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, count)))
+              for start in range(0, count, 20)]
+    return ["op", *(f"print {line}" for line in prints), "echo corner_done",
+            f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+
+
 def id_deck(corner):
     """One op at the corner's temperature and one at 85 C; every device has its own drain source."""
     vdd = VDD[corner]
@@ -164,10 +172,7 @@ def id_deck(corner):
                     lines.append(f"v{index} d{index} {drain} 0")
                     lines.append(f"xm{index} d{index} {gate} {source} {source} {name} w={width}u l={length}u")
                     names.append((device, width, length, state))
-    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
-              for start in range(0, len(names), 20)]
-    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
-               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    control = operating_points(len(names))
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
 
 
@@ -206,22 +211,29 @@ def significant(value):
     return float(f"{value:.4g}")
 
 
-def id_rows(names, corner_currents, hot_currents):
-    """Rows of id_CORNER.csv: on current in uA and uA/um, off current in nA/um at the corner and at 85 C."""
+def current_rows(names, corner_currents, hot_currents, fields):
+    """On current in uA and uA/um, off current in nA/um at the corner and at 85 C, a row for each distinct leading
+    part of the names (device, width, length and any more fields); each name ends with its state, on or off."""
     table = {}
-    for (device, width, length, state), current, hot in zip(names, corner_currents, hot_currents):
-        row = table.setdefault((device, width, length), {"device": device, "w_um": width, "l_um": length})
+    for (*key, state), current, hot in zip(names, corner_currents, hot_currents):
+        row = table.setdefault(tuple(key), dict(zip(fields, key)))
+        width = row["w_um"]
         if state == "on":
             row["id_ua"] = significant(current * 1e6)
             row["id_ua_um"] = significant(current * 1e6 / width)
         else:
             row["ioff_na_um"] = significant(current * 1e9 / width)
             row[f"ioff_{HOT}c_na_um"] = significant(hot * 1e9 / width)
-    columns = ["device", "w_um", "l_um", "id_ua", "id_ua_um", "ioff_na_um", f"ioff_{HOT}c_na_um"]
+    columns = fields + ["id_ua", "id_ua_um", "ioff_na_um", f"ioff_{HOT}c_na_um"]
     rows = list(table.values())
     if any(set(row) != set(columns) for row in rows):
         raise ValueError("a device lacks its on or off current")
     return columns, rows
+
+
+def id_rows(names, corner_currents, hot_currents):
+    """Rows of id_CORNER.csv."""
+    return current_rows(names, corner_currents, hot_currents, ["device", "w_um", "l_um"])
 
 
 def extra_deck(corner):
@@ -239,30 +251,13 @@ def extra_deck(corner):
             lines.append(f"v{index} d{index} {drain} 0")
             lines.append(f"xm{index} d{index} {gate} {source} {source} {name} w={width}u l={length}u{split}")
             names.append((device, width, length, fingers, state))
-    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
-              for start in range(0, len(names), 20)]
-    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
-               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    control = operating_points(len(names))
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
 
 
 def extra_rows(names, corner_currents, hot_currents):
     """Rows of id_extra_CORNER.csv: the columns of id_CORNER.csv with the finger count after the length."""
-    table = {}
-    for (device, width, length, fingers, state), current, hot in zip(names, corner_currents, hot_currents):
-        key = (device, width, length, fingers)
-        row = table.setdefault(key, {"device": device, "w_um": width, "l_um": length, "fingers": fingers})
-        if state == "on":
-            row["id_ua"] = significant(current * 1e6)
-            row["id_ua_um"] = significant(current * 1e6 / width)
-        else:
-            row["ioff_na_um"] = significant(current * 1e9 / width)
-            row[f"ioff_{HOT}c_na_um"] = significant(hot * 1e9 / width)
-    columns = ["device", "w_um", "l_um", "fingers", "id_ua", "id_ua_um", "ioff_na_um", f"ioff_{HOT}c_na_um"]
-    rows = list(table.values())
-    if any(set(row) != set(columns) for row in rows):
-        raise ValueError("a device lacks its on or off current")
-    return columns, rows
+    return current_rows(names, corner_currents, hot_currents, ["device", "w_um", "l_um", "fingers"])
 
 
 def stack_deck(corner):
@@ -279,10 +274,7 @@ def stack_deck(corner):
         for step in range(series):
             lines.append(f"xm{index}_{step} {nodes[step]} {gate} {nodes[step + 1]} {rail} {name} w={width}u l={length}u")
         names.append((device, width, length, series))
-    prints = [" ".join(f"v{index}#branch" for index in range(start, min(start + 20, len(names))))
-              for start in range(0, len(names), 20)]
-    control = ["op", *(f"print {line}" for line in prints), "echo corner_done",
-               f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
+    control = operating_points(len(names))
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
 
 
