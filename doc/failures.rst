@@ -69,7 +69,16 @@ Macro runs with mismatch stop during the VDDA ramp
    1e-17, and the first-order method, which stopped earlier. A reltol of 1e-4 halved the stops at tt.
    Every transient now has a 0.1 ns maximum step. The whole macro then ran with mismatch for the first time:
    both samples at tt and sample 1 at ss met every row (macro, tt and ss, 2360 ns schedule and, at tt, the
-   1940 ns one). Sample 2 at ss still stopped at 1862 ns, near the end of the third ramp.
+   1940 ns one). Sample 2 at ss still stopped at 1862 ns (macro, ss, sample 2, twice).
+
+Macro stop at a read at ss
+   The stop of sample 2 at ss came 1 ns into the first read after the third power-up, as SAE rose and all 16
+   StrongARM latches regenerated together, with steps of 60 to 70 ps set by the step control (raw dump of every
+   node from 1845 ns). The read had split the bitlines by nearly the full supply (BLB at 0.02 V), so the latches
+   started far from balance; it is the same runaway as in the cells, on a faster regeneration. The same run
+   finished with reltol 1e-4 and a 0.1 ns step (2387 s of CPU), and with reltol 1e-3 and a 0.05 ns step
+   (2302 s), against 1557 s for sample 1 as it was. reltol 1e-4 tightens the step control only where nodes move,
+   and it also halved the stops on the header bench at a 0.5 ns step, so it was chosen.
 
 Sense amplifier latches metastable at the operating point
    The set-reset latch of every sense amplifier has no input that sets it while SAE is low, so the operating
