@@ -22,6 +22,11 @@ vio vio 0 {supply}
 .include benches/array_nodes.inc
 .save v(xarray.vdda) v(xarray.vsk)
 
+* each case's temperature and supply, which benches/stability_post.py checks: reset reloads the deck and with
+* it the corner's .temp, so every case sets its temperature after its reset
+btemp tsense 0 v=temper
+.save v(tsense) v(vdd)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,6 +38,7 @@ linearize
 wrdata enroll_plain.dat all
 alterparam mode0=1
 reset
+option temp=27
 tran 2n $&stop 0 0.1n
 meas tran vsk_v find v(xarray.vsk) at=$&release
 let vsk_mv = vsk_v*1e3
@@ -42,6 +48,7 @@ wrdata enroll_zero.dat all
 alterparam mode0=0
 alterparam mode1=1
 reset
+option temp=27
 tran 2n $&stop 0 0.1n
 linearize
 wrdata enroll_one.dat all
@@ -54,8 +61,8 @@ option temp=-40
 tran 2n $&stop 0 0.1n
 linearize
 wrdata cold.dat all
-option temp=85
 reset
+option temp=85
 tran 2n $&stop 0 0.1n
 linearize
 wrdata hot.dat all
