@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
 STIMULI := build/macro/stimulus.inc build/leakage/stimulus.inc build/release/stimulus.inc build/powerup/stimulus.inc
 
-.PHONY: all macro setup stimuli decks tables crossings test unit signoff pending clean
+.PHONY: all macro setup stimuli decks tables crossings budget test unit signoff pending clean
 
 all: macro
 
@@ -42,6 +42,11 @@ unit: setup stimuli
 
 signoff: setup stimuli tables
 	signoff run $(CONFIG)
+
+# the CPU budget of the last sign-off run in build/, named by RUN="..."; doc/cpu_budget.rst is written by it
+budget:
+	@test -n "$(RUN)" || { echo 'make budget RUN="the name of the run"' >&2; exit 2; }
+	$(PYTHON) benches/cpu_budget.py build/signoff/modest_key "$(RUN)" > doc/cpu_budget.rst
 
 pending:
 	@echo "signoff/pending:"

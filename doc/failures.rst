@@ -80,6 +80,26 @@ Macro stop at a read at ss
    (2302 s), against 1557 s for sample 1 as it was. reltol 1e-4 tightens the step control only where nodes move,
    and it also halved the stops on the header bench at a 0.5 ns step, so it was chosen.
 
+Array benches without an operating point at ss
+   With reltol 1e-4 every case of the release bench at ss, -40 C and every stability case after the first
+   failed at the operating point: dynamic and true gmin stepping and source stepping all failed, so the case had
+   no waveforms (stability and release, ss, samples 1 and 2, sign-off run at commit 96e8db0). A fresh load of
+   the stability deck at -40 C failed the same way, and neither a nodeset nor an .ic of VDDA at 0 V helped
+   (hand runs). At the last failed iterate the largest excursions were on a write-driver node (wbl) of several
+   columns and on VDDA and the cell nodes of the unpowered array, which at t = 0 are held mainly by the leakage
+   of off devices, orders of magnitude smaller at -40 C than at 27 C. The [spice] options now give every node
+   1e-13 S to ground (rshunt 1e13), 0.1 pA at 1 V, at most a few nA over the macro's nodes against the
+   retention leakage of about 1.5 uA, and the stability deck's cold case then found its operating point with
+   dynamic gmin stepping (hand run, ss, sample 1).
+
+Stability cases at the corner's temperature
+   ngspice's reset reloads the deck, and with it the .temp line of the corner, so an `option temp` set before a
+   reset was lost: the skewed enrollment power-ups ran at the corner's temperature instead of 27 C, and at ss
+   the 85 C case ran at -40 C (the 'Doing analysis at TEMP' lines of stability, ss and ff, at commit 96e8db0).
+   The stable_flips figures of the earlier stability runs are therefore void. Each case now sets its
+   temperature after its reset, and the deck saves a temperature probe (a B source of `temper`) and the supply,
+   which the post script checks against each case's own conditions before it reads the cells.
+
 Sense amplifier latches metastable at the operating point
    The set-reset latch of every sense amplifier has no input that sets it while SAE is low, so the operating
    point left all 16 at the metastable point (0.57 to 0.61 V), drawing 14.6 uA each at tt, and they resolved

@@ -7,76 +7,85 @@ in silicon: three power-ups (plain, skewed toward 0 and skewed toward 1 by a pin
 the cell nodes) mark the stable cells, so that the masked start-up error can stay at 1 % or less from -40 to
 85 C and 1.08 to 1.32 V with no fuzzy extractor.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices. The macro is a first cut. Its
-block benches pass at the typical corner, but the whole macro has not yet finished a run with mismatch, because
-ngspice stops during the array's power-up (see `doc/failures.rst`). The rows not met yet, and the parts not built
-yet, are listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, each size cited from the drain
+current, gm/ID or delay tables that `make tables` builds. The whole macro runs with the kit's mismatch at all five
+corners: it writes and reads back a pattern, returns its start-up word through Q after each of the three
+power-ups and marks the stable cells. The start-up error model, the sequencer logic, the drawn column and the
+datasheet are not built yet; they, and every row not met, are listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
- VDD ──┬──────────────┬────────────────────────────┬──────────────┐
-       │              │                            │              │
-  ┌────┴────┐   ┌─────┴──────┐ VSK,VZ ┌────────────┴──────────────┴──┐
-  │mk_header│   │mk_skew_ref │───────▶│ 16 x mk_column                │
-  │ PWR_EN  │   │ rppd string│        │  mk_precharge (precharge,     │
-  └─┬──┬────┘   │ REF_EN SKEW│        │   write and skew driver)      │
-    │  │ VDDA   └────────────┘        │  16 x mk_bitcell on VDDA      │
-    │  └─────────────────────────────▶│  mk_sense (StrongARM, latch)  │──▶ Q[15:0]
-    │ VDDA_OK   WL[15:0]              └───────────────▲───────────────┘
-    │  ┌──────────┐──────────────────────────────────┘│ PRE_N WEN SAE skew switches
-    │  │mk_decoder│◀──────┐                            │
-    │  └──────────┘  ┌────┴────┐ CLK CE WE D[15:0] PRESET SKEW_MODE
-    └───────────────▶│ mk_ctrl │───────────────────────┘
-                     └─────────┘
+            ┌────────────────────────────── mk_macro ──────────────────────────────┐
+ CLK CE WE  │  ┌─────────┐ ck wle wen sae pre_n preset_g hold                      │
+ PRESET     │  │ mk_ctrl │ bl_z bl_s blb_z blb_s (skew switches, break-before-make) │
+ SKEW_MODE ─┼─▶│         │───────────────┐                                        │
+ PWR_EN ────┼─▶└─────────┘               ▼                                        │
+ A D        │  ┌──────────────────────── mk_array ─────────────────────────────┐   │
+ REF_EN     │  │ mk_header    PWR_EN ─▶ VDDA (slew-limited), VDDA_OK           │   │
+ SKEW[3:0] ─┼─▶│ mk_skew_ref  rppd strings ─▶ VSK = (c+1)·VDD/256, VZ       │   │
+            │  │ mk_decoder   A, wle, preset_g, hold ─▶ WL[15:0]              │   │
+            │  │ 16 x mk_column                                              │───┼─▶ Q[15:0]
+            │  │   mk_precharge (precharge, write and skew driver, on VDD)    │   │   VDDA_OK
+            │  │   16 x mk_bitcell (on VDDA)                                 │   │
+            │  │   mk_sense (StrongARM and output latch)                     │   │
+            │  └─────────────────────────────────────────────────────────────┘   │
+            └──────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Tools
 
 The project needs ngspice (45), Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
 sign-off command installed on the design machine. `signoff` runs the benches at the corners of the locked
-limits and judges every figure; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+limits with the kit's mismatch and judges every figure. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the input vectors and runs the whole macro at the typical corner; prints the start-up word, the mask and the figures |
-| `make test` | runs the unit tests, then `signoff run signoff/modest_key.toml`, then prints `signoff/pending` |
-| `make tables` | gm/ID, gds, fT and inverter-delay tables of sg13_lv devices into `build/tables` |
+| `make test` | the CI command: runs the unit tests, then `signoff run signoff/modest_key.toml`, then prints `signoff/pending` |
+| `make tables` | drain current, gm/ID, gds, fT and inverter-delay tables of sg13_lv devices at every corner into `build/tables` |
+| `make decks` | rewrites the repeated netlists (margin decks, the header bench's array, the skew string) from `benches/decks.py` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges that CI's corners leave out, into `build/crossings`; not part of CI |
+| `make budget RUN="..."` | writes the CPU budget document from the run logs of the last sign-off run in `build/` |
 
 ## Results
 
-The figures below come from the last `signoff run signoff/modest_key.toml` of 2026-12-23, made on a fresh clone
-through `.ci/run`; it ended SIGNOFF OPEN, with every miss on the pending list. Every figure is from the schematic
-with estimated wire loads, since no layout is drawn yet.
+The figures below come from `signoff run signoff/modest_key.toml` on a clean worktree at commit 96e8db0
+(2026-12-23), which ended SIGNOFF OPEN, and, for the stability and release rows, from `signoff sim` of those
+benches at commit c30231f, whose fixes (each case's temperature, and 1e-13 S from every node to ground) those
+rows needed. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and
+every run carries the kit's mismatch with fixed seeds, two samples a corner.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
+| function, whole macro: read-back, start-up word through Q against the cell nodes, enrollment order | 0 errors at every corner and sample | 0 | met |
+| clock to read data | 1.25 (ff) to 2.36 ns (ss) | at most 5 ns | met on the schematic |
+| PWR_EN to the first valid start-up word | 211 (ff) to 372 ns (ss) | at most 1000 ns | met |
+| read current at 50 MHz, tt | 64.9 to 65.7 uA | at most 150 uA | met |
+| read current with SKEW_MODE left at 01, tt | 72.8 to 73.3 uA | at most 150 uA | met |
 | read noise margin, worst of 512 cells, 1.08 V, -40 and 85 C | 112.4 mV (fs, 85 C) | at least 80 mV | met at every corner |
 | write margin, worst of 512 cells, sf, 1.08 V | 251.7 mV (-40 C) | above 0 | met |
-| header turn-on, PWR_EN to VDDA at 10 % | 5.1 to 12.9 ns | at most 20 ns | met at every corner |
-| VDDA 10 to 90 % | 80.4 ns (fs) to 215.0 ns | 120 to 300 ns | missed at fs |
-| VDDA when VDDA_OK asserts | 0.99994·VDD or more | at least 0.95·VDD | met at every corner |
-| release skew error | 99.7 to 156.3 mV (tt, ss, ff) | at most 2.3 mV | missed |
-| whole macro: function, clock to read data, first word, read current | no figure | see the specification | ngspice stops in every run with mismatch |
-| stable cells that flip | no figure | at most 2 | ngspice stops in every run |
+| stable cells that flip between 27 C and either end, datasheet code | 0 (ss), 1 (ff) | at most 2 | met |
+| header turn-on, PWR_EN to VDDA at 10 % | 4.7 to 15.4 ns | at most 20 ns | met at every corner and both ends |
+| VDDA 10 to 90 % | 144 (ff, -40 C) to 270 ns (ss, -40 C) | 120 to 300 ns | met at every corner and both ends |
+| VDDA when VDDA_OK asserts | 0.9996·VDD or more | at least 0.95·VDD | met |
+| release skew error at VDDA = 0.3 V, codes 0, datasheet and 15 | 5.51 (tt), 6.45 (ss), 9.99 mV (ff) | at most 2.3 mV | missed (pending) |
+| retention leakage, ff, 85 C, 1.32 V (stretch) | 1465 to 1523 nA | at most 400 nA | missed (pending, gates nothing) |
 | masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
 
-The spec check took 538 to 947 s on 8 cores in the whole runs of that day, because every macro and stability run stopped early; a run in
-which they finish is expected to take about 450 core-minutes (see `signoff/pending`).
-
-Earlier developer runs, not part of CI, give the rest. One whole macro run without mismatch at tt, with a
-stand-in header and the earlier input vectors, simulated 2.36 us in 27.5 minutes of CPU. It drew 58 uA during
-reads at 50 MHz (72 uA with SKEW_MODE left at 01 and the rppd string on) and showed a write-data hold race,
-since mended. The block bench of the skew reference gives VSK within 0.09 LSB of (c+1)·VDD/256 at every corner
-and about 12 uA of string current at tt.
+The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners. The planted fault
+(access and pull-down widths swapped) fails the read noise margin. The CPU time of every run is totalled in the
+CPU budget document in doc/; a whole run takes far more than the 200 core-minutes that the plan allows, and that
+row is open.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one block a file, and `datasheet_skew.param`, the datasheet skew code |
-| `benches/` | ngspice decks, their post scripts and the input-vector generator |
-| `modest_key/` | mask scoring, waveform readout, read and write margins, sizing tables |
+| `circuits/` | one block a file (`mk_macro` over `mk_ctrl` and `mk_array`, which holds the header, skew reference, decoder and columns), and `datasheet_skew.param`, the datasheet skew code |
+| `benches/` | ngspice decks and their post scripts; `stimulus.py` writes the input vectors and the schedule, `decks.py` the repeated netlists, `macro_fixture.inc` and `array_fixture.inc` hold the macro and the array core with their input buffers, `cpu_seconds.py` prints each run's CPU time and `cpu_budget.py` totals it |
+| `modest_key/` | mask scoring, waveform readout, release figures, read and write margins, sizing tables |
 | `tests/` | unit tests, hand-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures and the CPU budget |
