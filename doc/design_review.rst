@@ -117,9 +117,12 @@ records which rows are still open.
      - The stop is a Newton runaway where a cell, or a latch, regenerates within one time step that is longer
        than its regeneration time. ngspice keeps iterating a failing time point at least 100 times, and the OSDI
        models start each retry from the last iterate, so the run never recovers. Every transient now has a
-       0.1 ns maximum step, the bistables that no input sets start from an .ic, and the header's detectors have
-       hysteresis and a latch.
-     - macro, stability, release, leakage and header benches finishing at every corner and sample in signoff
+       0.1 ns maximum step and reltol is 1e-4 (for the StrongARM latches that regenerate together at a read),
+       the bistables that no input sets start from an .ic, the header's detectors have hysteresis and a latch,
+       and every node has 1e-13 S to ground, without which the array benches found no operating point at ss,
+       -40 C.
+     - macro, stability, release, leakage and header benches at every corner and sample of their rows, all
+       finished in the final CI run (commit 45fd4c0)
    * - 16
      - A width ratio was taken for a current ratio: the cell's ratio of 2 in width is 1.42 in current at tt, and
        the planted fault (access at the pull-down's width) left 109 mV of read margin at fs against 80 mV.
@@ -141,7 +144,7 @@ records which rows are still open.
      - serious
      - An rppd reference sets the current that a replica of the switch sinks through the ramp, and a latched
        VDD - VDDA detector ends it; both detectors have hysteresis. The header bench carries the array's grid.
-     - header bench at every corner and both temperature ends (144 to 271 ns)
+     - header bench at every corner and both temperature ends (144 to 269 ns in the final CI run)
    * - 19
      - The CPU budget did not close: about 0.35 s of CPU for each ns simulated, and every deck hard-coded its
        stop time.
@@ -150,7 +153,8 @@ records which rows are still open.
        VDDA_OK at the slowest corner plus two cycles, release cases end after VDDA passes 0.3 V, stability and
        release drive the array core alone, and every run prints its CPU seconds. The 0.1 ns step costs more
        than these cuts save, so the total is still over 200 core-minutes.
-     - per-run CPU seconds of one whole signoff run, totalled in doc/cpu_budget.rst
+     - per-run CPU seconds of the final CI run, totalled in the CPU budget document: 544 core-minutes, so
+       the row is still open
    * - 20
      - The margin decks, the header bench's array and the skew string were hundreds of repeated lines with
        nothing saying how they were made.

@@ -51,33 +51,33 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Results
 
-The figures below come from `signoff run signoff/modest_key.toml` on a clean worktree at commit 96e8db0
-(2026-12-23), which ended SIGNOFF OPEN, and, for the stability and release rows, from `signoff sim` of those
-benches at commit c30231f, whose fixes (each case's temperature, and 1e-13 S from every node to ground) those
-rows needed. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and
-every run carries the kit's mismatch with fixed seeds, two samples a corner.
+The figures below come from the final CI run: `.ci/run` on a fresh clone of commit 45fd4c0 with an empty HOME,
+on 2026-12-23, whose `signoff run signoff/modest_key.toml` ended SIGNOFF OPEN with every miss on the pending
+list. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and every row
+with samples carries the kit's mismatch with fixed seeds, two samples a corner.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | function, whole macro: read-back, start-up word through Q against the cell nodes, enrollment order | 0 errors at every corner and sample | 0 | met |
 | clock to read data | 1.25 (ff) to 2.36 ns (ss) | at most 5 ns | met on the schematic |
 | PWR_EN to the first valid start-up word | 211 (ff) to 372 ns (ss) | at most 1000 ns | met |
-| read current at 50 MHz, tt | 64.9 to 65.7 uA | at most 150 uA | met |
+| read current at 50 MHz, tt | 64.9 to 65.6 uA | at most 150 uA | met |
 | read current with SKEW_MODE left at 01, tt | 72.8 to 73.3 uA | at most 150 uA | met |
 | read noise margin, worst of 512 cells, 1.08 V, -40 and 85 C | 112.4 mV (fs, 85 C) | at least 80 mV | met at every corner |
 | write margin, worst of 512 cells, sf, 1.08 V | 251.7 mV (-40 C) | above 0 | met |
 | stable cells that flip between 27 C and either end, datasheet code | 0 (ss), 1 (ff) | at most 2 | met |
-| header turn-on, PWR_EN to VDDA at 10 % | 4.7 to 15.4 ns | at most 20 ns | met at every corner and both ends |
-| VDDA 10 to 90 % | 144 (ff, -40 C) to 270 ns (ss, -40 C) | 120 to 300 ns | met at every corner and both ends |
+| header turn-on, PWR_EN to VDDA at 10 % | 4.7 to 15.3 ns | at most 20 ns | met at every corner and both ends |
+| VDDA 10 to 90 % | 144 (ff, -40 C) to 269 ns (ss, -40 C) | 120 to 300 ns | met at every corner and both ends |
 | VDDA when VDDA_OK asserts | 0.9996·VDD or more | at least 0.95·VDD | met |
 | release skew error at VDDA = 0.3 V, codes 0, datasheet and 15 | 5.51 (tt), 6.45 (ss), 9.99 mV (ff) | at most 2.3 mV | missed (pending) |
 | retention leakage, ff, 85 C, 1.32 V (stretch) | 1465 to 1523 nA | at most 400 nA | missed (pending, gates nothing) |
 | masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
 
-The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners. The planted fault
-(access and pull-down widths swapped) fails the read noise margin. The CPU time of every run is totalled in the
-CPU budget document in doc/; a whole run takes far more than the 200 core-minutes that the plan allows, and that
-row is open.
+The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners and samples. The
+planted fault (access and pull-down widths swapped) fails the read noise margin. The runs of that CI run took
+544 core-minutes of CPU in all, 369 of them in the ten macro runs, against the plan's 200 (the CPU budget
+document in doc/ lists every bench); that row is open. The crossings of the ranges that CI's corners leave out
+are in the crossing runs document in doc/.
 
 ## Files
 
@@ -88,4 +88,4 @@ row is open.
 | `modest_key/` | mask scoring, waveform readout, release figures, read and write margins, sizing tables |
 | `tests/` | unit tests, hand-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `doc/` | the design review, the design failures and the CPU budget |
+| `doc/` | the design review, the design failures, the CPU budget (written by `make budget`) and the crossing runs |
