@@ -90,7 +90,8 @@ Array benches without an operating point at ss
    of off devices, orders of magnitude smaller at -40 C than at 27 C. The [spice] options now give every node
    1e-13 S to ground (rshunt 1e13), 0.1 pA at 1 V, at most a few nA over the macro's nodes against the
    retention leakage of about 1.5 uA, and the stability deck's cold case then found its operating point with
-   dynamic gmin stepping (hand run, ss, sample 1).
+   dynamic gmin stepping (hand run, ss, sample 1). Every stability and release run, at ss too, then finished in
+   the final CI run (commit 45fd4c0), and the macro figures moved by less than 0.1 % against the run without it.
 
 Stability cases at the corner's temperature
    ngspice's reset reloads the deck, and with it the .temp line of the corner, so an `option temp` set before a
