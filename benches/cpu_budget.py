@@ -3,8 +3,9 @@
     python3 benches/cpu_budget.py RUN_FOLDER TITLE > doc/cpu_budget.rst
 
 RUN_FOLDER is a run's build/signoff/modest_key (or a `signoff sim --out` folder); each run of a deck has its
-own folder under spec/BENCH/ (under faults/NAME/run/spec/BENCH/ for a planted fault), and its run.log holds the cpu_s line that benches/cpu_seconds.py prints. TITLE
-names the run in the text. A run folder with no cpu_s line is listed as such and makes the script fail.
+own folder under spec/BENCH/ (under faults/NAME/run/spec/BENCH/ for a planted fault), and its run.log holds
+the cpu_s line that benches/cpu_seconds.py prints. TITLE names the run in the text. A run folder with no
+cpu_s line is listed as such and makes the script fail.
 """
 
 import re
