@@ -157,10 +157,14 @@ def operating_points(count):
             f"option temp={HOT}", "op", *(f"print {line}" for line in prints), "echo hot_done"]
 
 
+def deck_head(title, corner):
+    """First lines of a drain current deck: its title, the corner's models and temperature, and the supply."""
+    return [f"{title}\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {VDD[corner]}"]
+
+
 def id_deck(corner):
     """One op at the corner's temperature and one at 85 C; every device has its own drain source."""
-    vdd = VDD[corner]
-    lines = [f"drain current by width and length\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    lines = deck_head("drain current by width and length", corner)
     names = []
     for device, (name, sign) in DEVICES.items():
         source, on_gate = ("0", "vdd") if sign > 0 else ("vdd", "0")
@@ -238,8 +242,7 @@ def id_rows(names, corner_currents, hot_currents):
 
 def extra_deck(corner):
     """As id_deck, for EXTRA_SIZES; a device of several fingers gets ng, and w stays its total width."""
-    vdd = VDD[corner]
-    lines = [f"drain current of the other sizes\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    lines = deck_head("drain current of the other sizes", corner)
     names = []
     for device, width, length, fingers in EXTRA_SIZES:
         name, sign = DEVICES[device]
@@ -262,8 +265,7 @@ def extra_rows(names, corner_currents, hot_currents):
 
 def stack_deck(corner):
     """Each stack of STACKS between its own drain source and the rail, every gate on, bulks on the source rail."""
-    vdd = VDD[corner]
-    lines = [f"drain current of series stacks\n{models(corner)}.temp {TEMP[corner]}", f"vdd vdd 0 {vdd}"]
+    lines = deck_head("drain current of series stacks", corner)
     names = []
     for device, width, length, series in STACKS:
         name, sign = DEVICES[device]
