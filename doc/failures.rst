@@ -194,3 +194,33 @@ Bitcell ratio quoted as a width ratio
    tables give a current ratio of 1.31 to 1.49 over the corners. The rsnm runs at all five corners still give
    at least 112.36 mV (fs, 85 C, sample 2) and the write margin at sf at least 251.68 mV (-40 C, sample 1), so
    no size changed, and every comment now cites the table currents.
+
+Maximum step of 0.1 ns only where a cell or latch regenerates
+   ngspice keeps one maximum step for a whole transient, so a pacer was tried to hold a short step only in a
+   window: two quadrature sines of 1.05 GHz on 1 pF behind 1 ohm, on a 10 V offset, switched on by a B source
+   while PWR_EN is high and VDDA_OK low, with a 1 ns maximum step on the transient. Their truncation error held the
+   step at 81 to 99 ps inside the window (median 90 ps). On the header bench with the kit's mismatch at ss, -40 C
+   (hand runs, seeds 1 to 5) three of five runs stopped: seeds 1 and 4 at 460.5 ns, outside the window, when the
+   first wordline pulse opens the 16 cells of row 0 onto the bench's single bitline pair and the weaker cells
+   flip, and seed 2 at 337.3 ns, inside it, 4 ns before VDDA_OK, as the detector latch ends the slew at VDDA =
+   0.966·VDD. With the 0.1 ns maximum step seeds 1, 2 and 4 all finished (hand runs of the same decks). The runs
+   that finished took 129 to 131 s of CPU against 139 to 147 s, because the window covers most of the bench.
+   So steps of the same length in another sequence are enough to lose a latch trip, the margin against the
+   runaway is thin even at 0.1 ns, and the pacer was dropped. The cause is in the simulator's binding of the kit's
+   models: an OSDI device is always evaluated at the last Newton iterate, with no predicted or restored node
+   voltages after a rejected step, so a time point whose Newton solve runs away is never recovered.
+
+Cost of a time point
+   With every rppd of the macro bench replaced by a plain resistor in a copy made for profiling (never in the
+   product), the load time per Newton iteration did not fall (16.7 against 15.9 ms, macro, tt, sample 1, first
+   30 ns, by hand), so the kit's PSP transistors, 3,139 in the macro bench, set the cost of a time point:
+   about 4.5 us each per iteration, 3.1 iterations a time point, and 92 % of the CPU time in device loading
+   (macro, tt, sample 1, first 450 ns, 7,223 time points of which 910 rejected, by hand). The whole schedule
+   took 37,145 time points, 5,904 of them rejected, and 121,425 iterations (macro, tt, sample 1, by hand, with
+   its accepted time points written out): 7,618 accepted points in the 551 ns with the array unpowered
+   (discharge, preset and release, VDDA under 0.05 V), 9,159 in the 663 ns of the three ramps (VDDA from 0.05 V
+   to 0.999·VDD) and 14,463 in the 726 ns with the array powered, 274 ns of them with SAE high. Even if the
+   unpowered phases cost nothing and only the write, the read-back and the three start-up reads were kept of the
+   powered phases, the ten macro runs would take about 180 core-minutes by themselves (0.062 s of CPU a time
+   point, the rate of that run in the sign-off, and ramps half as long again at ss), since the ramps and reads
+   need the short step and the ramps are longest at ss.
