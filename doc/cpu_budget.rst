@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 45fd4c0 (2026-12-23; its spec check took 5,503 s of wall time on 8 cores, shared with make crossings for its first 40 minutes and with five hand runs at the lowest priority after that). Each figure is the cpu_s that the run
+Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit f914328 (2026-12-24; its spec check took 4,678 s of wall time on 8 cores, with hand runs at the lowest priority beside it). Each figure is the cpu_s that the run
 printed at its end (user and system time of its ngspice process); post scripts are not counted.
 
 .. list-table::
@@ -13,35 +13,35 @@ printed at its end (user and system time of its ngspice process); post scripts a
      - CPU s, total
    * - header
      - 10
-     - 119 to 153
-     - 1301
+     - 146 to 161
+     - 1537
    * - leakage
      - 2
-     - 757 to 758
-     - 1515
+     - 821 to 826
+     - 1647
    * - macro
      - 10
-     - 2070 to 2375
-     - 22119
+     - 2026 to 2399
+     - 22272
    * - release
      - 3
-     - 846 to 872
-     - 2588
+     - 944 to 976
+     - 2870
    * - rsnm
      - 20
-     - 18 to 23
-     - 383
+     - 19 to 31
+     - 435
    * - stability
      - 4
-     - 1015 to 1126
-     - 4298
+     - 1126 to 1226
+     - 4706
    * - write_margin
      - 4
-     - 18 to 21
-     - 77
+     - 21 to 23
+     - 88
    * - rsnm under fault access_pulldown_swapped
      - 20
-     - 17 to 19
-     - 355
+     - 20 to 29
+     - 480
 
-Total: 32636 CPU seconds, 544 core-minutes, against a budget of 200.
+Total: 34035 CPU seconds, 567 core-minutes, against a budget of 200.

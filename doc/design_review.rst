@@ -122,7 +122,7 @@ records which rows are still open.
        and every node has 1e-13 S to ground, without which the array benches found no operating point at ss,
        -40 C.
      - macro, stability, release, leakage and header benches at every corner and sample of their rows, all
-       finished in the final CI run (commit 45fd4c0)
+       finished in the CI runs of commits 45fd4c0 and f914328
    * - 16
      - A width ratio was taken for a current ratio: the cell's ratio of 2 in width is 1.42 in current at tt, and
        the planted fault (access at the pull-down's width) left 109 mV of read margin at fs against 80 mV.
@@ -153,7 +153,7 @@ records which rows are still open.
        VDDA_OK at the slowest corner plus two cycles, release cases end after VDDA passes 0.3 V, stability and
        release drive the array core alone, and every run prints its CPU seconds. The 0.1 ns step costs more
        than these cuts save, so the total is still over 200 core-minutes.
-     - per-run CPU seconds of the final CI run, totalled in the CPU budget document: 544 core-minutes, so
+     - per-run CPU seconds of the final CI run, totalled in the CPU budget document: 567 core-minutes, so
        the row is still open
    * - 20
      - The margin decks, the header bench's array and the skew string were hundreds of repeated lines with

@@ -91,7 +91,7 @@ Array benches without an operating point at ss
    1e-13 S to ground (rshunt 1e13), 0.1 pA at 1 V, at most a few nA over the macro's nodes against the
    retention leakage of about 1.5 uA, and the stability deck's cold case then found its operating point with
    dynamic gmin stepping (hand run, ss, sample 1). Every stability and release run, at ss too, then finished in
-   the final CI run (commit 45fd4c0), and the macro figures moved by less than 0.1 % against the run without it.
+   the CI run of commit 45fd4c0, and the macro figures moved by less than 0.1 % against the run without it.
 
 Stability cases at the corner's temperature
    ngspice's reset reloads the deck, and with it the .temp line of the corner, so an `option temp` set before a
@@ -222,5 +222,5 @@ Cost of a time point
    to 0.999·VDD) and 14,463 in the 726 ns with the array powered, 274 ns of them with SAE high. Even if the
    unpowered phases cost nothing and only the write, the read-back and the three start-up reads were kept of the
    powered phases, the ten macro runs would take about 180 core-minutes by themselves (0.062 s of CPU a time
-   point, the rate of that run in the sign-off, and ramps half as long again at ss), since the ramps and reads
-   need the short step and the ramps are longest at ss.
+   point, the rate of that run in the sign-off of commit 45fd4c0, and ramps half as long again at ss), since the
+   ramps and reads need the short step.

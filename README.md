@@ -51,8 +51,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Results
 
-The figures below come from the final CI run: `.ci/run` on a fresh clone of commit 45fd4c0 with an empty HOME,
-on 2026-12-23, whose `signoff run signoff/modest_key.toml` ended SIGNOFF OPEN with every miss on the pending
+The figures below come from the final CI run: `.ci/run` on a fresh clone of commit f914328 with an empty HOME,
+on 2026-12-24, whose `signoff run signoff/modest_key.toml` ended SIGNOFF OPEN with every miss on the pending
 list. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and every row
 with samples carries the kit's mismatch with fixed seeds, two samples a corner.
 
@@ -75,7 +75,7 @@ with samples carries the kit's mismatch with fixed seeds, two samples a corner.
 
 The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners and samples. The
 planted fault (access and pull-down widths swapped) fails the read noise margin. The runs of that CI run took
-544 core-minutes of CPU in all, 369 of them in the ten macro runs, against the plan's 200 (the CPU budget
+567 core-minutes of CPU in all, 371 of them in the ten macro runs, against the plan's 200 (the CPU budget
 document in doc/ lists every bench); that row is open. The crossings of the ranges that CI's corners leave out
 are in the crossing runs document in doc/.
 
