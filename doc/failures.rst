@@ -214,7 +214,7 @@ Cost of a time point
    With every rppd of the macro bench replaced by a plain resistor in a copy made for profiling (never in the
    product), the load time per Newton iteration did not fall (16.7 against 15.9 ms, macro, tt, sample 1, first
    30 ns, by hand), so the kit's PSP transistors, 3,139 in the macro bench, set the cost of a time point:
-   about 4.5 us each per iteration, 3.1 iterations a time point, and 92 % of the CPU time in device loading
+   about 4.5 us each per iteration, 3.1 iterations a time point, and 91 % of the CPU time in device loading
    (macro, tt, sample 1, first 450 ns, 7,223 time points of which 910 rejected, by hand). The whole schedule
    took 37,145 time points, 5,904 of them rejected, and 121,425 iterations (macro, tt, sample 1, by hand, with
    its accepted time points written out): 7,618 accepted points in the 551 ns with the array unpowered
