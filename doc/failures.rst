@@ -198,17 +198,18 @@ Bitcell ratio quoted as a width ratio
 Maximum step of 0.1 ns only where a cell or latch regenerates
    ngspice keeps one maximum step for a whole transient, so a pacer was tried to hold a short step only in a
    window: two quadrature sines of 1.05 GHz on 1 pF behind 1 ohm, on a 10 V offset, switched on by a B source
-   while PWR_EN is high and VDDA_OK low, with a 1 ns maximum step on the transient. Their truncation error held the
-   step at 81 to 99 ps inside the window (median 90 ps). On the header bench with the kit's mismatch at ss, -40 C
-   (hand runs, seeds 1 to 5) three of five runs stopped: seeds 1 and 4 at 460.5 ns, outside the window, when the
-   first wordline pulse opens the 16 cells of row 0 onto the bench's single bitline pair and the weaker cells
-   flip, and seed 2 at 337.3 ns, inside it, 4 ns before VDDA_OK, as the detector latch ends the slew at VDDA =
-   0.966·VDD. With the 0.1 ns maximum step seeds 1, 2 and 4 all finished (hand runs of the same decks). The runs
-   that finished took 129 to 131 s of CPU against 139 to 147 s, because the window covers most of the bench.
-   So steps of the same length in another sequence are enough to lose a latch trip, the margin against the
-   runaway is thin even at 0.1 ns, and the pacer was dropped. The cause is in the simulator's binding of the kit's
-   models: an OSDI device is always evaluated at the last Newton iterate, with no predicted or restored node
-   voltages after a rejected step, so a time point whose Newton solve runs away is never recovered.
+   while PWR_EN is high and VDDA_OK low, with a 1 ns maximum step on the transient. Their truncation error held
+   the step at 81 to 99 ps inside the window (median 90 ps). On the header bench with the kit's mismatch at ss,
+   -40 C (hand runs, seeds 1 to 5) three of five runs stopped. Seeds 1 and 4 stopped at 460.6 and 460.5 ns,
+   outside the window, just after the first wordline pulse opens the 16 cells of row 0 onto the bench's single
+   bitline pair. Seed 2 stopped at 337.3 ns, inside the window and 4 ns before VDDA_OK, with VDDA at 0.967·VDD
+   and rising faster over the last steps, where the detector latch ends the slew; the latch nodes were not saved.
+   With the 0.1 ns maximum step seeds 1, 2 and 4 all finished (hand runs of the same decks). The runs that
+   finished took 129 to 131 s of CPU against 139 to 147 s, because the window covers most of the bench. So steps
+   of about the same length in another sequence were enough to lose a run, the margin against the runaway is
+   thin even at 0.1 ns, and the pacer was dropped. The cause is in the simulator's binding of the kit's models:
+   an OSDI device is always evaluated at the last Newton iterate, with no predicted or restored node voltages
+   after a rejected step, so a time point whose Newton solve runs away is never recovered.
 
 Cost of a time point
    With every rppd of the macro bench replaced by a plain resistor in a copy made for profiling (never in the
