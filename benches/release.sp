@@ -13,6 +13,9 @@ vio vio 0 {vdd}
 .param level={vdd}
 .include $ROOT/build/release/stimulus.inc
 .csparam stop={stop_ns*1e-9}
+* each case ends once VDDA passes this level, just after the 0.3 V that the post script reads; stop_ns is the
+* bound, VDDA past 0.3 V at the slowest corner
+.csparam vend=0.32
 
 .include benches/array_fixture.inc
 
@@ -33,6 +36,7 @@ alterparam mode0=0
 alterparam mode1=0
 alterparam code=0
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_plain.dat all
 
@@ -41,6 +45,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=0
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_zero_c0.dat all
 
@@ -49,6 +54,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=$&datasheet
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_zero_datasheet.dat all
 
@@ -57,6 +63,7 @@ alterparam mode0=1
 alterparam mode1=0
 alterparam code=15
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_zero_c15.dat all
 
@@ -65,6 +72,7 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=0
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_one_c0.dat all
 
@@ -73,6 +81,7 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=$&datasheet
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_one_datasheet.dat all
 
@@ -81,6 +90,7 @@ alterparam mode0=0
 alterparam mode1=1
 alterparam code=15
 reset
+stop when v(xarray.vdda) > $&vend
 tran 1n $&stop 0 0.1n
 wrdata release_one_c15.dat all
 shell python3 $ROOT/benches/cpu_seconds.py

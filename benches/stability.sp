@@ -15,6 +15,10 @@ vio vio 0 {supply}
 .include $ROOT/build/powerup/stimulus.inc
 .csparam stop={stop_ns*1e-9}
 .csparam release={release_ns*1e-9}
+* each power-up ends once VDDA passes 0.9 of its supply, with every cell resolved; stop_ns is the bound, that
+* level at the slowest corner
+.csparam vend_enroll={0.9*1.2}
+.csparam vend_corner={0.9*vdd}
 
 .include benches/array_fixture.inc
 
@@ -30,27 +34,32 @@ btemp tsense 0 v=temper
 .control
 set wr_singlescale
 set wr_vecnames
+* each power-up keeps its waveforms on the 2 ns grid of its transient (option interp, set again after every
+* reset), so that one that stops early is written only as far as it ran
 
 * enrollment at 27 C and 1.20 V
 option temp=27
+option interp
+stop when v(xarray.vdda) > $&vend_enroll
 tran 2n $&stop 0 0.1n
-linearize
 wrdata enroll_plain.dat all
 alterparam mode0=1
 reset
 option temp=27
+option interp
+stop when v(xarray.vdda) > $&vend_enroll
 tran 2n $&stop 0 0.1n
 meas tran vsk_v find v(xarray.vsk) at=$&release
 let vsk_mv = vsk_v*1e3
 print vsk_mv
-linearize
 wrdata enroll_zero.dat all
 alterparam mode0=0
 alterparam mode1=1
 reset
 option temp=27
+option interp
+stop when v(xarray.vdda) > $&vend_enroll
 tran 2n $&stop 0 0.1n
-linearize
 wrdata enroll_one.dat all
 
 * plain power-ups at the corner's supply and both temperature ends
@@ -58,13 +67,15 @@ alterparam mode1=0
 alterparam enroll=0
 reset
 option temp=-40
+option interp
+stop when v(xarray.vdda) > $&vend_corner
 tran 2n $&stop 0 0.1n
-linearize
 wrdata cold.dat all
 reset
 option temp=85
+option interp
+stop when v(xarray.vdda) > $&vend_corner
 tran 2n $&stop 0 0.1n
-linearize
 wrdata hot.dat all
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc

@@ -63,19 +63,29 @@ class Schedule:
     def bus(name, width, value):
         return {f"{name}{bit}": value >> bit & 1 for bit in range(width)}
 
-    def powerup(self, mode, code, reads=0):
+    def powerup(self, mode, code, reads=0, prelude=True):
         """Discharge, preset, release and ramp. With reads, CE stays high from PWR_EN on and the address steps
-        through the rows, so the macro's own hold logic picks the clearing access and the first read."""
+        through the rows, so the macro's own hold logic picks the clearing access and the first read.
+
+        Without the prelude a plain power-up ramps after one idle cycle. That is only for a run that starts from
+        the discharged operating point with the hold state set, where discharge, preset and release of a plain
+        test would move no node: VDDA, the cell nodes and the bitlines are at VSS and the wordlines low."""
         skewed = mode != "plain"
-        for _ in range(DISCHARGE):
+        if prelude:
+            for _ in range(DISCHARGE):
+                self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
+            preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed),
+                                **self.bus("skew_mode", 2, MODES[mode]), **self.bus("skew", 4, code))
+            for _ in range(PRESET - 1):
+                self.cycle(clock=bool(reads))
+            release = self.cycle(clock=bool(reads), preset=0)
+            for _ in range(RELEASE - 1):
+                self.cycle(clock=bool(reads))
+        else:
+            if skewed or self.cycles:
+                raise ValueError("only a plain power-up from the operating point may leave out its prelude")
+            preset = release = None
             self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
-        preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed), **self.bus("skew_mode", 2, MODES[mode]),
-                            **self.bus("skew", 4, code))
-        for _ in range(PRESET - 1):
-            self.cycle(clock=bool(reads))
-        release = self.cycle(clock=bool(reads), preset=0)
-        for _ in range(RELEASE - 1):
-            self.cycle(clock=bool(reads))
         ramp = len(self.cycles)
         addresses = []
         for number in range(RAMP_CYCLES + 1 + reads):
@@ -127,9 +137,10 @@ def macro(code):
 
 
 def leakage(code):
-    """A plain power-up and its clearing access, then the clock stops with the array holding its start-up state."""
+    """A plain power-up from the operating point and its clearing access, then the clock stops with the array
+    holding its start-up state. The sequence of phases is the macro bench's to run."""
     schedule = Schedule()
-    schedule.powerup("plain", code, reads=1)
+    schedule.powerup("plain", code, reads=1, prelude=False)
     schedule.cycle(ce=0)
     for _ in range(IDLE):
         schedule.cycle(clock=False)

@@ -201,3 +201,12 @@ def test_array_sources_follow_the_deck_parameters():
     assert "{(1-mode1)*level}" in text and "{mode0*level}" in text and "{max(mode0,mode1)*level}" in text
     lines = [line for line in text.splitlines() if line.startswith("v")]
     assert len(lines) == len(stimulus.ARRAY_PINS)
+
+
+def test_every_release_case_stops_just_past_the_level_read():
+    deck = (ROOT / "benches" / "release.sp").read_text().splitlines()
+    level = float(next(line.split("=")[1] for line in deck if line.startswith(".csparam vend=")))
+    assert release.LEVEL < level <= release.LEVEL + 0.05
+    trans = [number for number, line in enumerate(deck) if line.startswith("tran ")]
+    assert len(trans) == len(release.cases(2))
+    assert all(deck[number - 1] == "stop when v(xarray.vdda) > $&vend" for number in trans)

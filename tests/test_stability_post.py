@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from benches import stability_post
@@ -33,3 +35,14 @@ def test_a_case_at_other_conditions_is_refused(tmp_path, temperature, supply):
     path = write_case(tmp_path / "case.dat", temperature, supply)
     with pytest.raises(readout.WaveformError, match="ran at"):
         stability_post.final_states(path, 27.0, 1.2)
+
+
+def test_each_power_up_stops_once_resolved_and_keeps_only_what_ran():
+    """A case that stops early must not be linearized: linearize fills the rest of the requested time with zeros."""
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "stability.sp").read_text().splitlines()
+    trans = [number for number, line in enumerate(deck) if line.startswith("tran ")]
+    assert len(trans) == len(stability_post.conditions(1.08))
+    assert not any(line.startswith("linearize") for line in deck)
+    for number in trans:
+        assert deck[number - 1].startswith("stop when v(xarray.vdda) > $&vend_")
+        assert deck[number - 2] == "option interp" and deck[number - 3].startswith("option temp=")
