@@ -225,3 +225,51 @@ Cost of a time point
    powered phases, the ten macro runs would take about 180 core-minutes by themselves (0.062 s of CPU a time
    point, the rate of that run in the sign-off of commit 45fd4c0, and ramps half as long again at ss), since the
    ramps and reads need the short step.
+
+Array benches running past the level they read
+   The release and stability schedules end every case at the time that the slowest corner needs (VDDA past 0.3 V,
+   and VDDA past 0.9·VDD with every cell resolved), so at the other corners each case ran on for tens of ns with
+   the array powered, at the 0.1 ns step. Each release case now stops once VDDA passes 0.32 V and each stability
+   power-up once VDDA passes 0.9 of its supply (`stop when`), with the schedule's stop time as the bound; the
+   leakage bench ramps a plain power-up from the discharged operating point, where discharge, preset and release
+   would move no node. The release run at tt took 597 s of CPU with the same figures to the last digit (worst
+   5.5139 mV), the stability runs at ff 630 and 645 s with the same stable_flips (1) and no cell off its rails,
+   and the leakage runs at ff 546 and 558 s (1452 and 1506 nA), against 944 to 976 s, 1126 to 1226 s and 821 to
+   826 s for those benches in the CI run of commit f914328 (release, tt; stability, ff; leakage, ff; samples 1
+   and 2, by `signoff sim`). A first cut kept `linearize` in the stability deck: after a stop, linearize fills
+   the rest of the requested time with zeros and puts the last point at the requested end (seen in a small RC
+   deck run by hand), so the deck now keeps its 2 ns grid with `option interp`, which writes only what ran.
+
+Macro bench waiting for VDDA_OK through d_cosim
+   The plan has the macro bench wait for VDDA_OK and then two cycles, where the bench waits a fixed count that
+   covers the slowest corner, so at ff the macro reads rows for about nine cycles after each power-up's start-up
+   word. A player in Verilog, built by Verilator for ngspice's d_cosim, played the same schedule one row a cycle
+   and held each ramp's first row until VDDA_OK, with its outputs onto the pins' buffers through dac_bridge
+   (100 ps edges) and the end of its table stopping the run. Over the first 120 ns of the macro bench (discharge
+   and preset, nothing powered; tt, sample 1, by hand) it took 2,149 time points and 149.4 s of CPU with the clock
+   fed to it through adc_bridge, and 2,130 points and 139.1 s with the clock from a digital oscillator, against
+   1,571 points and 98.3 s for the PWL sources. Each digital event costs the analog solver extra steps, so the
+   player cost about two fifths more per ns everywhere, while waiting could save about a sixth of the ten macro
+   runs by an estimate from their first-word times (211 ns at ff to 372 ns at ss, so about nine cycles a power-up
+   at ff and one at ss). It was dropped, and the macro bench keeps its PWL sources and the fixed count.
+
+Retention leakage far over its stretch row
+   The stretch row allows 400 nA at ff, 85 C, 1.32 V; the leakage bench gives 1452 and 1506 nA (leakage, ff,
+   samples 1 and 2, with the operating-point start above). From the ff drain current table the 256 cells alone
+   draw about 450 nA (0.53 nA through the pull-down, 0.71 through the pull-up and 0.53 through the access device
+   of the low node, whose bitline stays precharged). A copy of the leakage deck with each block on its own 0 V
+   source gave, at its operating point with PWR_EN low and the array unpowered (ff, sample 1, by hand), 1073 nA
+   for the periphery: 290 in mk_ctrl, 279 in mk_decoder, 166 in the 16 precharge and write drivers, 132 in the
+   16 sense amplifiers, 140 in the header (its off switch) and 65 in the skew reference. The transient of that
+   copy ran for over half an hour of CPU without finishing, as in the earlier session. The periphery is hundreds
+   of gates at the kit's shortest length, each leaking a few nA at ff, 85 C; a longer channel does not help the
+   NMOS, whose off current per um rises with length in this kit (3.5 nA at 0.13 um, 10.5 at 0.2 and 37 at 0.5,
+   at 0.15 um width in the ff table), and helps the PMOS (4.7, 2.9 and 1.6 nA per um). Three attempts, each on a
+   copy of the project run by `signoff sim ... leakage --corner ff` (samples 1 and 2): the cells' pull-ups at
+   L = 0.3 um, 1344 and 1402 nA; the wordline drivers' pull-ups at 3.5/0.2 um in place of 2/0.13 um, the same
+   on-current by the table, 1380 and 1433 nA; both, 1271 and 1327 nA. None was kept: each is far from 400 nA,
+   the first changes the pull-up pair that decides each cell's start-up value, and the second slows the wordline.
+   With the cells near 450 nA (330 with the long pull-ups), the periphery would have to leak under about 70 nA,
+   a fifteenth of now. The specification puts the precharge, write and skew driver and the row decoder on the
+   ungated supply, so they cannot be switched off while the array holds its state, and the plan's pin list has
+   no mode for it; the row stays missed with 1452 to 1506 nA as its figure.
