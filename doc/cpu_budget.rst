@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit f914328 (2026-12-24; its spec check took 4,678 s of wall time on 8 cores, with hand runs at the lowest priority beside it). Each figure is the cpu_s that the run
+Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 95cb0fc with an empty HOME (2026-12-24; its spec check took 4,062 s of wall time on 8 cores, with nothing else running). Each figure is the cpu_s that the run
 printed at its end (user and system time of its ngspice process); post scripts are not counted.
 
 .. list-table::
@@ -13,35 +13,35 @@ printed at its end (user and system time of its ngspice process); post scripts a
      - CPU s, total
    * - header
      - 10
-     - 146 to 161
-     - 1537
+     - 108 to 119
+     - 1127
    * - leakage
      - 2
-     - 821 to 826
-     - 1647
+     - 582 to 602
+     - 1184
    * - macro
      - 10
-     - 2026 to 2399
-     - 22272
+     - 1914 to 2289
+     - 21063
    * - release
      - 3
-     - 944 to 976
-     - 2870
+     - 549 to 650
+     - 1786
    * - rsnm
      - 20
-     - 19 to 31
-     - 435
+     - 13 to 19
+     - 313
    * - stability
      - 4
-     - 1126 to 1226
-     - 4706
+     - 665 to 919
+     - 3148
    * - write_margin
      - 4
-     - 21 to 23
-     - 88
+     - 14 to 17
+     - 61
    * - rsnm under fault access_pulldown_swapped
      - 20
-     - 20 to 29
-     - 480
+     - 17 to 20
+     - 368
 
-Total: 34035 CPU seconds, 567 core-minutes, against a budget of 200.
+Total: 29050 CPU seconds, 484 core-minutes, against a budget of 200.

@@ -150,10 +150,11 @@ records which rows are still open.
        stop time.
      - serious
      - Stop times come from the stimulus schedule, one start-up row is read through Q, the ramp waits for
-       VDDA_OK at the slowest corner plus two cycles, release cases end after VDDA passes 0.3 V, stability and
+       VDDA_OK at the slowest corner plus two cycles, release cases stop once VDDA passes 0.3 V and stability
+       power-ups once it passes 0.9·VDD, the leakage bench ramps from the operating point, stability and
        release drive the array core alone, and every run prints its CPU seconds. The 0.1 ns step costs more
        than these cuts save, so the total is still over 200 core-minutes.
-     - per-run CPU seconds of the final CI run, totalled in the CPU budget document: 567 core-minutes, so
+     - per-run CPU seconds of the final CI run, totalled in the CPU budget document: 484 core-minutes, so
        the row is still open
    * - 20
      - The margin decks, the header bench's array and the skew string were hundreds of repeated lines with

@@ -239,6 +239,8 @@ Array benches running past the level they read
    and 2, by `signoff sim`). A first cut kept `linearize` in the stability deck: after a stop, linearize fills
    the rest of the requested time with zeros and puts the last point at the requested end (seen in a small RC
    deck run by hand), so the deck now keeps its 2 ns grid with `option interp`, which writes only what ran.
+   In the CI run of commit 95cb0fc every release and stability case stopped at its level, none with a cell off
+   its rails, and the three benches took 30, 52 and 20 core-minutes against 48, 78 and 27 (CPU budget document).
 
 Macro bench waiting for VDDA_OK through d_cosim
    The plan has the macro bench wait for VDDA_OK and then two cycles, where the bench waits a fixed count that

@@ -51,7 +51,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Results
 
-The figures below come from the final CI run: `.ci/run` on a fresh clone of commit f914328 with an empty HOME,
+The figures below come from the final CI run: `.ci/run` on a fresh clone of commit 95cb0fc with an empty HOME,
 on 2026-12-24, whose `signoff run signoff/modest_key.toml` ended SIGNOFF OPEN with every miss on the pending
 list. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and every row
 with samples carries the kit's mismatch with fixed seeds, two samples a corner.
@@ -70,12 +70,12 @@ with samples carries the kit's mismatch with fixed seeds, two samples a corner.
 | VDDA 10 to 90 % | 144 (ff, -40 C) to 269 ns (ss, -40 C) | 120 to 300 ns | met at every corner and both ends |
 | VDDA when VDDA_OK asserts | 0.9996·VDD or more | at least 0.95·VDD | met |
 | release skew error at VDDA = 0.3 V, codes 0, datasheet and 15 | 5.51 (tt), 6.45 (ss), 9.99 mV (ff) | at most 2.3 mV | missed (pending) |
-| retention leakage, ff, 85 C, 1.32 V (stretch) | 1465 to 1523 nA | at most 400 nA | missed (pending, gates nothing) |
+| retention leakage, ff, 85 C, 1.32 V (stretch) | 1452 to 1506 nA | at most 400 nA | missed (pending, gates nothing) |
 | masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
 
 The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners and samples. The
 planted fault (access and pull-down widths swapped) fails the read noise margin. The runs of that CI run took
-567 core-minutes of CPU in all, 371 of them in the ten macro runs, against the plan's 200 (the CPU budget
+484 core-minutes of CPU in all, 351 of them in the ten macro runs, against the plan's 200 (the CPU budget
 document in doc/ lists every bench); that row is open. The crossings of the ranges that CI's corners leave out
 are in the crossing runs document in doc/.
 
