@@ -122,7 +122,7 @@ records which rows are still open.
        and every node has 1e-13 S to ground, without which the array benches found no operating point at ss,
        -40 C.
      - macro, stability, release, leakage and header benches at every corner and sample of their rows, all
-       finished in the CI runs of commits 45fd4c0 and f914328
+       finished in the CI runs of commits 45fd4c0, f914328 and 95cb0fc
    * - 16
      - A width ratio was taken for a current ratio: the cell's ratio of 2 in width is 1.42 in current at tt, and
        the planted fault (access at the pull-down's width) left 109 mV of read margin at fs against 80 mV.
