@@ -71,9 +71,12 @@ class Schedule:
         the discharged operating point with the hold state set, where discharge, preset and release of a plain
         test would move no node: VDDA, the cell nodes and the bitlines are at VSS and the wordlines low."""
         skewed = mode != "plain"
+        if not prelude and (skewed or self.cycles):
+            raise ValueError("only a plain power-up from the operating point may leave out its prelude")
+        for _ in range(DISCHARGE if prelude else 1):
+            self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
+        preset = release = None
         if prelude:
-            for _ in range(DISCHARGE):
-                self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
             preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed),
                                 **self.bus("skew_mode", 2, MODES[mode]), **self.bus("skew", 4, code))
             for _ in range(PRESET - 1):
@@ -81,11 +84,6 @@ class Schedule:
             release = self.cycle(clock=bool(reads), preset=0)
             for _ in range(RELEASE - 1):
                 self.cycle(clock=bool(reads))
-        else:
-            if skewed or self.cycles:
-                raise ValueError("only a plain power-up from the operating point may leave out its prelude")
-            preset = release = None
-            self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
         ramp = len(self.cycles)
         addresses = []
         for number in range(RAMP_CYCLES + 1 + reads):
