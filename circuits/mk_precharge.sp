@@ -50,7 +50,4 @@ xnbls bl bl_s vsk vss sg13_lv_nmos w=0.15u l=0.13u
 xnblbz blb blb_z vz vss sg13_lv_nmos w=0.15u l=0.13u
 xnblbs blb blb_s vsk vss sg13_lv_nmos w=0.15u l=0.13u
 
-* estimated wire
-cbl bl vss 8f
-cblb blb vss 8f
 .ends
