@@ -46,7 +46,7 @@ xarray ck a0 a1 a2 a3 wle preset_g hold pre_n wen sae bl_z bl_s blb_z blb_s d0 d
 * the sense amplifiers' output latches start from the last word read, 0 here.
 * from the symmetric operating point all 16 sit metastable and resolve together at the first edge that disturbs
 * them, which stopped a run at ff with 'timestep too small'. a nodeset does not hold them there.
-.ic v(xarray.xcol0.xsense.hold)=0 v(xarray.xcol1.xsense.hold)=0 v(xarray.xcol2.xsense.hold)=0 v(xarray.xcol3.xsense.hold)=0 v(xarray.xcol4.xsense.hold)=0 v(xarray.xcol5.xsense.hold)=0 v(xarray.xcol6.xsense.hold)=0 v(xarray.xcol7.xsense.hold)=0 v(xarray.xcol8.xsense.hold)=0 v(xarray.xcol9.xsense.hold)=0 v(xarray.xcol10.xsense.hold)=0 v(xarray.xcol11.xsense.hold)=0 v(xarray.xcol12.xsense.hold)=0 v(xarray.xcol13.xsense.hold)=0 v(xarray.xcol14.xsense.hold)=0 v(xarray.xcol15.xsense.hold)=0
+.ic v(xarray.xcol0.xsense_hold)=0 v(xarray.xcol1.xsense_hold)=0 v(xarray.xcol2.xsense_hold)=0 v(xarray.xcol3.xsense_hold)=0 v(xarray.xcol4.xsense_hold)=0 v(xarray.xcol5.xsense_hold)=0 v(xarray.xcol6.xsense_hold)=0 v(xarray.xcol7.xsense_hold)=0 v(xarray.xcol8.xsense_hold)=0 v(xarray.xcol9.xsense_hold)=0 v(xarray.xcol10.xsense_hold)=0 v(xarray.xcol11.xsense_hold)=0 v(xarray.xcol12.xsense_hold)=0 v(xarray.xcol13.xsense_hold)=0 v(xarray.xcol14.xsense_hold)=0 v(xarray.xcol15.xsense_hold)=0
 
 * next stage of every output
 cq0 q0 0 10f

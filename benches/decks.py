@@ -1,12 +1,14 @@
 """Writes the repeated netlists: the 512-cell margin decks, the header bench's array, the cell-node saves of the
 macro-level benches and the rppd string of the skew reference.
 
-Usage: python3 benches/decks.py [ROOT]   (default: the project's root)
+Usage: python3 -m benches.decks [ROOT]   (default: the project's root)
 Every file it writes says so in its first comment line; tests/test_decks.py checks that the committed copies match.
 """
 
 import sys
 from pathlib import Path
+
+from modest_key import readout
 
 CELLS = 512
 ROWS = COLUMNS = 16
@@ -64,7 +66,7 @@ def header_array():
 def cell_nodes(top):
     lines = [MARK, "* both nodes of every cell"]
     for column in range(COLUMNS):
-        nodes = [f"v({top}.xcol{column}.xcell{row}.{side})" for row in range(ROWS) for side in ("q", "qb")]
+        nodes = [readout.node(column, row, side, top) for row in range(ROWS) for side in ("q", "qb")]
         lines += saves(nodes, ".save", per_line=len(nodes))
     return lines
 

@@ -42,7 +42,7 @@ xmacro clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 * power-up state of the bistables that no input sets at the operating point: the sense amplifiers' output
 * latches hold the last word read (0 here), and the control's hold latch starts set. from a symmetric
 * operating point they sit metastable, and resolve together at the first edge that disturbs them.
-.ic v(xmacro.xarray.xcol0.xsense.hold)=0 v(xmacro.xarray.xcol1.xsense.hold)=0 v(xmacro.xarray.xcol2.xsense.hold)=0 v(xmacro.xarray.xcol3.xsense.hold)=0 v(xmacro.xarray.xcol4.xsense.hold)=0 v(xmacro.xarray.xcol5.xsense.hold)=0 v(xmacro.xarray.xcol6.xsense.hold)=0 v(xmacro.xarray.xcol7.xsense.hold)=0 v(xmacro.xarray.xcol8.xsense.hold)=0 v(xmacro.xarray.xcol9.xsense.hold)=0 v(xmacro.xarray.xcol10.xsense.hold)=0 v(xmacro.xarray.xcol11.xsense.hold)=0 v(xmacro.xarray.xcol12.xsense.hold)=0 v(xmacro.xarray.xcol13.xsense.hold)=0 v(xmacro.xarray.xcol14.xsense.hold)=0 v(xmacro.xarray.xcol15.xsense.hold)=0
+.ic v(xmacro.xarray.xcol0.xsense_hold)=0 v(xmacro.xarray.xcol1.xsense_hold)=0 v(xmacro.xarray.xcol2.xsense_hold)=0 v(xmacro.xarray.xcol3.xsense_hold)=0 v(xmacro.xarray.xcol4.xsense_hold)=0 v(xmacro.xarray.xcol5.xsense_hold)=0 v(xmacro.xarray.xcol6.xsense_hold)=0 v(xmacro.xarray.xcol7.xsense_hold)=0 v(xmacro.xarray.xcol8.xsense_hold)=0 v(xmacro.xarray.xcol9.xsense_hold)=0 v(xmacro.xarray.xcol10.xsense_hold)=0 v(xmacro.xarray.xcol11.xsense_hold)=0 v(xmacro.xarray.xcol12.xsense_hold)=0 v(xmacro.xarray.xcol13.xsense_hold)=0 v(xmacro.xarray.xcol14.xsense_hold)=0 v(xmacro.xarray.xcol15.xsense_hold)=0
 .ic v(xmacro.xctrl.hsb)=0
 
 * next stage of every output

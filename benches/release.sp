@@ -25,7 +25,7 @@ vcode skew_code 0 {code}
 
 * what benches/release_post.py reads
 .save v(vdd) v(xarray.vdda) v(skew_sign) v(skew_code)
-.save v(xarray.xcol0.xcell0.q) v(xarray.xcol0.xcell0.qb) v(xarray.xcol0.xcell15.q) v(xarray.xcol0.xcell15.qb) v(xarray.xcol15.xcell0.q) v(xarray.xcol15.xcell0.qb) v(xarray.xcol15.xcell15.q) v(xarray.xcol15.xcell15.qb) v(xarray.xcol7.xcell8.q) v(xarray.xcol7.xcell8.qb) v(xarray.xcol8.xcell7.q) v(xarray.xcol8.xcell7.qb) v(xarray.xcol3.xcell12.q) v(xarray.xcol3.xcell12.qb) v(xarray.xcol12.xcell3.q) v(xarray.xcol12.xcell3.qb)
+.save v(xarray.xcol0.xcell0_q) v(xarray.xcol0.xcell0_qb) v(xarray.xcol0.xcell15_q) v(xarray.xcol0.xcell15_qb) v(xarray.xcol15.xcell0_q) v(xarray.xcol15.xcell0_qb) v(xarray.xcol15.xcell15_q) v(xarray.xcol15.xcell15_qb) v(xarray.xcol7.xcell8_q) v(xarray.xcol7.xcell8_qb) v(xarray.xcol8.xcell7_q) v(xarray.xcol8.xcell7_qb) v(xarray.xcol3.xcell12_q) v(xarray.xcol3.xcell12_qb) v(xarray.xcol12.xcell3_q) v(xarray.xcol12.xcell3_qb)
 
 .control
 set wr_singlescale

@@ -66,8 +66,11 @@ ARRAY = "xarray"
 
 
 def node(column, row, side, top=MACRO):
-    """A cell node, under the array core of the macro bench or of an array bench."""
-    return f"v({top}.xcol{column}.xcell{row}.{side})"
+    """A cell node, under the array core of the macro bench or of an array bench.
+
+    The columns are simulated as extracted from the drawn layout, whose flat netlist names node q of cell
+    xcell3 as xcell3_q."""
+    return f"v({top}.xcol{column}.xcell{row}_{side})"
 
 
 def cell_states(waves, time, vdd, top=MACRO):

@@ -80,8 +80,8 @@ class Run:
         for row in range(16):
             for column in range(16):
                 q = [self.cell(t, row, column) * VDD for t in time]
-                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}.q)"] = q
-                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}.qb)"] = [VDD - value for value in q]
+                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}_q)"] = q
+                columns[f"v(xmacro.xarray.xcol{column}.xcell{row}_qb)"] = [VDD - value for value in q]
         for column in range(16):
             columns[f"v(q{column})"] = [self.output(t, column) * VDD for t in time]
         return columns

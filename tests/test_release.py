@@ -17,7 +17,7 @@ DRIFT = 1e6
 def write_case(path, sign, code, difference, vdda_end=None, drop=None, common=0.04):
     """A case on a 1 ns grid: VDDA ramps from 200 ns and crosses 0.3 V between two points, and the node
     difference drifts by 1 mV a ns, so a crossing taken at another time gives another value."""
-    nodes = [f"xarray.xcol{column}.xcell{row}.{side}" for column, row in release.CELLS for side in ("q", "qb")]
+    nodes = [f"xarray.xcol{column}.xcell{row}_{side}" for column, row in release.CELLS for side in ("q", "qb")]
     names = ["time", "skew_code", "skew_sign", "vdd", "xarray.vdda"] + [name for name in nodes if name != drop]
     lines = [" ".join(names)]
     for step in range(301):
@@ -29,7 +29,7 @@ def write_case(path, sign, code, difference, vdda_end=None, drop=None, common=0.
         row = [time, code, sign, VDD, vdda]
         for name in nodes:
             if name != drop:
-                row.append(common + now / 2 if name.endswith(".q") else common - now / 2)
+                row.append(common + now / 2 if name.endswith("_q") else common - now / 2)
         lines.append(" ".join(f"{value:.12e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -107,7 +107,7 @@ def test_vdda_not_discharged_fails(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(readout.WaveformError, match="no vector"):
-        measured(tmp_path, 0, 0, 0.0, drop="xarray.xcol12.xcell3.qb")
+        measured(tmp_path, 0, 0, 0.0, drop="xarray.xcol12.xcell3_qb")
 
 
 @pytest.mark.parametrize("garble", ["words", "short", "empty"])

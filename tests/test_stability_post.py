@@ -13,7 +13,7 @@ def write_case(path, temperature, supply):
     names = ["time", "tsense", "vdd", f"{readout.ARRAY}.vdda"] + nodes
     lines = [" ".join(names)]
     for time in (0.0, 1e-9):
-        values = [time, temperature, supply, supply] + [supply if name.endswith(".q") else 0.0 for name in nodes]
+        values = [time, temperature, supply, supply] + [supply if name.endswith("_q") else 0.0 for name in nodes]
         lines.append(" ".join(f"{value:.9e}" for value in values))
     path.write_text("\n".join(lines) + "\n")
     return path
