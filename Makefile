@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
 STIMULI := build/macro/stimulus.inc build/leakage/stimulus.inc build/release/stimulus.inc build/powerup/stimulus.inc
 
-.PHONY: all macro setup stimuli decks tables crossings budget test unit signoff pending clean
+.PHONY: all macro setup stimuli decks tables crossings budget plots test unit signoff pending clean rtl flow cosim
 
 all: macro
 
@@ -19,7 +19,7 @@ $(STIMULI) &: benches/stimulus.py circuits/datasheet_skew.param
 
 # the repeated netlists, committed; tests/test_decks.py checks that they match
 decks:
-	$(PYTHON) benches/decks.py
+	$(PYTHON) -m benches.decks
 
 TABLES := build/tables/delay.csv $(foreach corner,tt ss ff sf fs,build/tables/id_$(corner).csv)
 
@@ -40,13 +40,39 @@ crossings: setup stimuli
 unit: setup stimuli
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup stimuli tables
-	signoff run $(CONFIG)
+# every configuration in signoff/, the drawn column first
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: setup stimuli tables layout cosim
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # the CPU budget of the last sign-off run in build/, named by RUN="..."; doc/cpu_budget.rst is written by it
 budget:
 	@test -n "$(RUN)" || { echo 'make budget RUN="the name of the run"' >&2; exit 2; }
 	$(PYTHON) benches/cpu_budget.py build/signoff/modest_key "$(RUN)" > doc/cpu_budget.rst
+
+# the sequencer's Icarus bench and reset test, and its run through the stock OpenROAD flow into build/flow
+rtl:
+	bash benches/sequencer/run.sh
+
+flow:
+	bash flow/run.sh
+
+# the sequencer and its read-back driver compiled for d_cosim in the macro_seq bench, as one authentication;
+# POWERUPS=3 compiles an enrollment, whose run is over the CPU cap of a macro run
+SKEW_CODE = $(shell sed -n 's/^\.param datasheet_skew *= *\([0-9][0-9]*\).*/\1/p' circuits/datasheet_skew.param)
+COSIM := build/macro_seq/cosim/macro_seq
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/mk_sequencer.sv benches/macro_seq.sv circuits/datasheet_skew.param
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s macro_seq -Pmacro_seq.SKEW_CODE=$(SKEW_CODE) -Pmacro_seq.POWERUPS=1 rtl/mk_sequencer.sv benches/macro_seq.sv
+
+# the datasheet's plots from the last sign-off run in build/, named by RUN="..."
+plots:
+	@test -n "$(RUN)" || { echo 'make plots RUN="the name of the run"' >&2; exit 2; }
+	$(PYTHON) -m benches.datasheet_plots build/signoff/modest_key doc "$(RUN)"
 
 pending:
 	@echo "signoff/pending:"
@@ -56,3 +82,12 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+# the drawn column into build/gds, and its picture into doc/
+.PHONY: layout plot-layout
+
+layout: setup
+	$(PYTHON) layout/mk_column.py build/gds/mk_column.gds
+
+plot-layout: layout
+	$(PYTHON) layout/plot_column.py build/gds/mk_column.gds doc/mk_column.png
