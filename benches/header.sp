@@ -60,6 +60,10 @@ let t_discharge_ns = tdis*1e9
 let i_header_static_na = istatic*1e9
 let i_header_off_na = ioff*1e9
 print t_on_ns t_vdda_90_ns t_vdda_99_ns t_ramp_ns t_vdda_ok_ns vdda_at_ok vdda_hold_min i_header_peak_ma t_discharge_ns i_header_static_na i_header_off_na
+* the ramp for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata header.dat v(pwr_en) v(vdda) v(vdda_ok)
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end
