@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below names the case that failed, how serious it is, what changed, and
-the bench or run that covers it. A second reading of the plan added findings 13 and 14, and the review of the
-first landing, which ran its failing cases on the landed decks, added findings 15 to 20. `signoff/pending`
-records which rows are still open.
+requirements and the plan. Each finding below names the case that failed, how serious it is, what changed, and the
+bench or run that covers it. A second reading of the plan added findings 13 and 14, and the review of the first
+landing, which ran its failing cases on the landed decks, added findings 15 to 20. A reading of the macro at every
+corner against the plans for the drawn column, the model and the sequencer added findings 21 to 25.
+`signoff/pending` records which rows are still open.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,44 @@ records which rows are still open.
      - moderate
      - benches/decks.py writes them, each file says so, and `make decks` rewrites them.
      - unit test that the committed copies equal what the generator writes
+   * - 21
+     - The drawn column had no limits of its own. A configuration must include the locked limits file of its own
+       name, so a configuration of the column could only include the macro's, of kind models, with every macro
+       row in it.
+     - serious
+     - The column has its own locked limits, of kind analog, with the five corners and one row.
+     - lock check of `signoff run signoff/mk_column.toml`
+   * - 22
+     - A column row from the wordline to Q is set by its bench. With the column alone the bench drives SAE, so
+       the chosen delay, not the column, sets the figure, and a late SAE can never fail.
+     - serious
+     - The column's row is its own: from the wordline at half VDD to a 100 mV bitline split, for the weakest of
+       the 16 cells, at most 0.9 ns, the plan's share of the clock to read data. The read with mk_ctrl's own
+       SAE stays the macro's function row.
+     - column_split at every corner on the extracted column
+   * - 23
+     - The model's skew was in two units. Benches share no results, the release bench runs only at tt, ss and ff
+       at their own supply and temperature, a flip point found through the release already holds its loss, so
+       a release factor on top counts it twice, and a planted fault reruns only its own row.
+     - serious
+     - The flip point is found through the real preset, release and ramp and stated in the VSK that the skew
+       reference applies; mk_skew_ref is simulated in the model bench itself at 27 C and 1.20 V.
+     - model bench; the skew tap width fault failing stable_fraction through the model
+   * - 24
+     - The model bench would cost hours. One array power-up costs 133 to 184 s of CPU, resolving a drift under
+       one code step needs about seven power-ups at each of five conditions, and the fault reruns the row at
+       every corner and sample.
+     - serious
+     - All cells are searched together, each on its own skew source, every power-up stops once the nodes have
+       resolved, and a tt run is timed before the rest is built, against 3 minutes of CPU a run.
+     - per-run CPU of the model bench and of its fault in the CPU budget document
+   * - 25
+     - Driving the macro bench from the sequencer exceeds the wall time. Reading all 16 rows after each
+       power-up adds about 45 cycles (about 47 % more simulated time) on top of about 40 % more CPU per ns
+       through d_cosim, and ten runs in two rounds on 8 cores would pass 100 minutes.
+     - serious
+     - One absolute cap of 2,700 s of CPU a macro run. The sequencer's wait on VDDA_OK ends fast corners
+       early. If three recorded attempts leave the sequencer-driven run over the cap, the macro bench keeps
+       its PWL sources and the sequencer drives a bench of its own at tt, with a pending row that gives the
+       CPU figure.
+     - per-run CPU in the CPU budget document; the wall time of the CI run

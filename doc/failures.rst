@@ -275,3 +275,102 @@ Retention leakage far over its stretch row
    a fifteenth of now. The specification puts the precharge, write and skew driver and the row decoder on the
    ungated supply, so they cannot be switched off while the array holds its state, and the plan's pin list has
    no mode for it; the row stays missed with 1452 to 1506 nA as its figure.
+
+Column bench with no supply vector
+   The first column_split run (tt, schematic) voided every measure, because the deck saved only the wordlines
+   and bitlines and took its half-supply level from v(vdd). v(vdd) is now saved.
+
+Cell rails in pieces
+   The first drawn array of 16 cells failed LVS. Each mirrored pair of cells had its own vdda rail, and the eight
+   rails met only at the port label. Metal2 straps now run up the column, vdda on the axis and vss as a mirrored
+   pair, through the shared rails.
+
+Sense latch strips off the axis
+   The first drawn sense amplifier failed LVS (a run of the block alone, by hand, which also lacked its vdd rail),
+   and out_blb's NMOS latch strip sat 0.1 um off the mirror position of out_bl's, because its start had been
+   worked out by hand. The right strip now starts at the mirror image of the left one's start, and the block
+   matches.
+
+Reset gate too close to the wider latch diffusion
+   In the strip that holds the resets and the PMOS latch, the 0.40 um latch diffusion ended 0.04 um from the
+   0.30 um reset gate beside it, against the 0.07 um of rule Gat.d. A gate beside a wider diffusion is now placed
+   0.14 um from its contacts, as in a neck.
+
+Drawn bitline much heavier than its estimate
+   The extracted bitline carries 19.1 fF of wiring (BLB 18.9 fF) against the schematic's estimate of 8 fF, most of
+   it in the 34 um of metal3 from the array to the input pair. The split from the wordline at half VDD to 100 mV
+   is 0.058 to 0.060 ns at tt on the extracted column against 0.019 ns on the schematic without wire loads
+   (column_split, tt, samples 1 and 2). It meets its 0.9 ns row at every corner, 0.114 ns at worst (ss, sample 2),
+   and the SAE delay of mk_ctrl, which was set against the estimate, is judged by the macro's function and clock
+   to read data rows on the extracted column.
+
+Probes of the macro benches on the extracted column
+   The first macro run on the extracted column (tt, by hand) warned 'IC on non-existent node' for every sense
+   latch, because the extraction is flat and names node hold of instance xsense as xsense_hold, and signoff
+   rewrites such names only in lines of the deck itself, not in included fixtures. It was stopped. The fixtures'
+   .ic lines, the release bench's saves, the generated cell-node saves and the readout's node names now use the
+   extracted names (xcell3_q for node q of cell xcell3).
+
+Model bench saves dropped by delete
+   The first model search wrote every node of the deck, about 100 MB a power-up, and took 258 s of CPU (model,
+   tt, hand run). In ngspice's control language `delete all` removes the saves as well as the stop points, and
+   it was issued before each power-up. The bench now deletes once at each condition and sets the saves and the
+   stop again after it.
+
+Model flip points read too early
+   The first search read each cell's flip point from a pair of power-ups at the last time point at which every
+   node difference was under 0.1 V (VDDA 0.44 to 0.52 V at tt). Power-ups run to full swing with each cell
+   0.5 mV either side of its flip point kept the preference of 87 of 100 cells on both sides (hand run, tt,
+   sample 1), and the flip points read later were about a tenth larger. The secant zero moves outward while
+   the cell regenerates slowly in the ramp. A search that reads later stopped with 'Timestep too small' at the
+   first snap with a 0.5 ns step. Open.
+
+Model power-ups run to every cell's resolution
+   With each power-up run until every cell had passed 0.1 V, the second enrollment power-up stopped with
+   'Timestep too small' at 178.9 ns as the cells far from their flip points snapped within one 0.5 ns step
+   (model, tt, hand run, seed 1), the runaway that the 0.1 ns step avoids elsewhere. The power-ups stop
+   again once the largest difference passes 0.15 V.
+
+Skewed power-ups with one cycle of discharge
+   The first sequencer bench (benches/sequencer/run.sh) counted "preset before two cycles of discharge" at
+   the second and third power-ups of the enrollment. The sequencer lowered PWR_EN in the first discharge
+   cycle, so the macro saw PWR_EN low for one rising edge before PRESET. PWR_EN now falls on the transition
+   into discharge, and the model counts the discharge edges before every preset.
+
+Hold repair of the sequencer out of buffers
+   The first two flow runs stopped in clock tree synthesis with RSZ-0060 (maximum buffer count) after
+   inserting 458 hold buffers for 534 endpoints, with hold margins of 0.1 and 0.02 ns. The clock
+   uncertainty of 0.2 ns applied to hold as well as to setup, and the inputs were timed against the ideal
+   clock while the registers saw the propagated one (the worst endpoint, enrolling, was the enroll input).
+   Hold uncertainty is now 0.05 ns, the port budgets count from the registers' mean clock arrival, and the
+   repair runs after the tree with room for 60 % buffers. The repair then found no hold violation, and the
+   routed sequencer has 0.064 ns of hold slack at the fast corner.
+
+d_cosim costing two fifths more time points
+   The macro bench cut to 300 ns took 3,990 time points and 322.6 s of CPU with PWL sources, and 5,411
+   points and 461.7 s with the sequencer through d_cosim (tt, sample 0). ngspice lowers trtol from 7 to 1
+   for the whole circuit when a deck holds any XSPICE device ("Reducing trtol to 1 for xspice 'A'
+   devices"), which tightens the step control of every PSP device. set xtrtol=7 in the control section
+   keeps the macro bench's tolerance: 3,997 points and 305.8 s for the same 300 ns, the same cost per
+   nanosecond as the PWL sources. The gear method and the 0.1 ns maximum step are unchanged.
+
+First d_cosim trials
+   A three-bit test module compiled without a timescale to t.vvp and named "t.vvp" in sim_args ran without
+   an error and left every output at 0 V. Named "t" while only t.vvp existed, the ngspice run hung without
+   using CPU and was stopped. Compiled with a timescale of 1 ns to a file t and named "t", it worked: the
+   first node of a bridge's list is the top bit of the vector, in both directions. Which of the two changes
+   mattered was not tried. The wrapper sets a timescale of 1 ns and is compiled without a suffix, as
+   ngspice's own Icarus examples are.
+
+Sequencer-driven macro run over the CPU cap
+   The macro bench driven by the sequencer through d_cosim (macro_seq, tt, no mismatch, by hand) ran its three
+   power-ups, 16 reads each, and the read-back to 3,050 ns in 4,544.8 s of CPU, against 1,940 ns for the PWL
+   schedule and the cap of 2,700 s a macro run. The truncation tolerance was kept at the macro bench's, the next
+   discharge overlaps the last row's landing, and the stored rows replace the 32 streamed cycles, and the 15 more
+   reads after each power-up still outweigh what the wait on VDDA_OK saves at tt. That run's cell-node figures
+   were void, because it started while the column moved to its extracted netlist and saved the schematic's node
+   names. With the earlier Verilator player and the d_cosim run at the XSPICE truncation tolerance, this is the
+   third attempt. The macro bench keeps its PWL sources at every corner, and the sequencer drives a bench of its
+   own at tt (macro_seq), one authentication with every row read through Q, whose response is compared with the
+   cell nodes.
+
