@@ -43,7 +43,13 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 | Command | What it does |
 |---|---|
 | `make` | builds the input vectors and runs the whole macro at the typical corner; prints the start-up word, the mask and the figures |
-| `make test` | the CI command: runs the unit tests, then `signoff run signoff/modest_key.toml`, then prints `signoff/pending` |
+| `make test` | the CI command: runs the unit tests, draws the column, then `signoff run` on `signoff/mk_column.toml` and `signoff/modest_key.toml`, then prints `signoff/pending` |
+| `make layout` | draws the column (16 cells, precharge, write and skew driver, sense amplifier) into `build/gds/mk_column.gds` |
+| `make plot-layout` | the picture of the drawn column, `doc/mk_column.png` |
+| `make rtl` | the sequencer's Icarus bench and reset test; prints failures and unknown outputs |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`; prints slack and routing violations |
+| `make cosim` | compiles the sequencer and its read-back driver for d_cosim, for the `macro_seq` bench |
+| `make plots RUN="..."` | the datasheet's plots from the last sign-off run in `build/` |
 | `make tables` | drain current, gm/ID, gds, fT and inverter-delay tables of sg13_lv devices at every corner into `build/tables` |
 | `make decks` | rewrites the repeated netlists (margin decks, the header bench's array, the skew string) from `benches/decks.py` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that CI's corners leave out, into `build/crossings`; not part of CI |
@@ -84,8 +90,11 @@ are in the crossing runs document in doc/.
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file (`mk_macro` over `mk_ctrl` and `mk_array`, which holds the header, skew reference, decoder and columns), and `datasheet_skew.param`, the datasheet skew code |
-| `benches/` | ngspice decks and their post scripts; `stimulus.py` writes the input vectors and the schedule, `decks.py` the repeated netlists, `macro_fixture.inc` and `array_fixture.inc` hold the macro and the array core with their input buffers, `cpu_seconds.py` prints each run's CPU time and `cpu_budget.py` totals it |
-| `modest_key/` | mask scoring, waveform readout, release figures, read and write margins, sizing tables |
+| `benches/` | ngspice decks and their post scripts; `stimulus.py` writes the input vectors and the schedule, `decks.py` the repeated netlists, `macro_fixture.inc` and `array_fixture.inc` hold the macro and the array core with their input buffers, `cpu_seconds.py` prints each run's CPU time and `cpu_budget.py` totals it, `model_bench.py` and `agreement.py` are the model's command benches, `sequencer/` holds the sequencer's Icarus benches and the behavioural macro, `datasheet_plots.py` draws the datasheet's plots |
+| `modest_key/` | mask scoring, waveform readout, release figures, read and write margins, sizing tables, the start-up error model |
+| `layout/` | the gdstk script of the drawn column and the script of its picture |
+| `rtl/` | `mk_sequencer.sv`, the SystemVerilog sequencer of the three power-ups |
+| `flow/` | the sequencer's OpenROAD flow script, its settings, SDC and slack report |
 | `tests/` | unit tests, hand-made cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `doc/` | the design review, the design failures, the CPU budget (written by `make budget`) and the crossing runs |
+| `signoff/` | the sign-off configurations of the macro and of the drawn column, their copies of the locked limits, and the pending list |
+| `doc/` | the datasheet and its plots, the design review, the design failures, the CPU budget (written by `make budget`), the crossing runs, the column's schematic and extracted figures, and the picture of the drawn column |
