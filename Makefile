@@ -49,7 +49,7 @@ signoff: setup stimuli tables layout cosim
 # the CPU budget of the last sign-off run in build/, named by RUN="..."; doc/cpu_budget.rst is written by it
 budget:
 	@test -n "$(RUN)" || { echo 'make budget RUN="the name of the run"' >&2; exit 2; }
-	$(PYTHON) benches/cpu_budget.py build/signoff/modest_key "$(RUN)" > doc/cpu_budget.rst
+	$(PYTHON) benches/cpu_budget.py build/signoff/mk_column build/signoff/modest_key "$(RUN)" > doc/cpu_budget.rst
 
 # the sequencer's Icarus bench and reset test, and its run through the stock OpenROAD flow into build/flow
 rtl:

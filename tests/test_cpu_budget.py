@@ -36,3 +36,14 @@ def test_runs_under_a_planted_fault_are_counted_apart(tmp_path):
     (folder / "run.log").write_text("cpu_s = 30.0\n")
     benches = cpu_budget.collect(tmp_path)
     assert benches == {"rsnm": {"tt_sample_1": 20.0}, "rsnm under fault swap": {"tt_sample_1": 30.0}}
+
+
+def test_command_benches_and_several_configurations_are_counted(tmp_path):
+    make_run(tmp_path / "macro", "macro", "tt_sample_1", "cpu_s = 100.0\n")
+    folder = tmp_path / "macro" / "spec" / "model" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("stable_pct = 50\ncpu_s = 40.5\n")
+    make_run(tmp_path / "column", "column", "ss_sample_2", "cpu_s = 20.0\n")
+    benches = cpu_budget.collect(tmp_path / "macro", tmp_path / "column")
+    assert benches == {"macro": {"tt_sample_1": 100.0}, "model": {"tt_sample_1": 40.5},
+                       "column": {"ss_sample_2": 20.0}}

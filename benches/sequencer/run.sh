@@ -25,3 +25,8 @@ test -n "$unknown" || { echo "run.sh: tb_reset printed no unknown_outputs" >&2; 
 grep -v '^failures = ' "$out/tb_sequencer.log" | grep -v '\$finish called' || true
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+
+# cpu seconds of the compiles and simulations, the shell's children
+times > "$out/times.txt"
+awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/);
+               printf "cpu_s = %.1f\n", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' "$out/times.txt"
