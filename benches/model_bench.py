@@ -22,8 +22,9 @@ ROWS = 16
 # cells on a wordline of the array, and the gate load of one cell's two access devices on it
 ROW_CELLS = 16
 ACCESS_PAIR_F = 0.6e-15
-# the array's supply load beyond the header's own 300 fF: 300 fF of grid and about 1.2 fF a cell
-ARRAY_GRID_F = 300e-15
+# the array's supply load beyond the header's own 300 fF: 300 fF of grid, the vdda wiring of the 16 drawn
+# columns (29.0 fF each in the column's extraction) and about 1.2 fF a cell
+ARRAY_GRID_F = 300e-15 + 16 * 29.0e-15
 CELL_SUPPLY_F = 1.2e-15
 PRESET_NS = 2.0
 BREAK_NS = 2.0

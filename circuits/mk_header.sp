@@ -56,16 +56,17 @@ xsip slew slew_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xsin slew slew_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * slew reference
-* 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. one unit of eight sinks the
-* replica current, and vdda with the array's 0.9 pf rises 10 to 90 % in about 200 ns. rppd moves 10 % over
-* the resistor corners, rhigh 25 %.
+* 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. two units against nine sink the
+* replica current, and vdda with the array's 1.4 pf (0.46 pf of it the drawn columns' vdda wiring, 29.0 ff a
+* column in the extraction) rises 10 to 90 % in about 200 ns. rppd moves 10 % over the resistor corners,
+* rhigh 25 %.
 * no table applies to rppd. the enable device has 141.7 ua (id_extra_tt) against the 15 ua, and the off device
 * 116.9 ua (id_tt).
 xref_en ref_top slew_b vdd vdd sg13_lv_pmos w=1u l=0.18u
 xref ref_top bias vss rppd w=0.5e-6 l=13.5e-6 b=7
 xbias_off bias slew_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * mirror of 2/2 units, ratio set by count
-* at 1.05 ua/um each unit runs at gm/id 14.3 /v with vgs 0.32 v (gmid_tt_nmos, l = 2)
+* at 0.83 ua/um each unit runs at gm/id 14.5 /v with vgs 0.31 v (gmid_tt_nmos, l = 2)
 xm_in1 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in2 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in3 bias bias vss vss sg13_lv_nmos w=2u l=2u
@@ -73,13 +74,17 @@ xm_in4 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in5 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in6 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in7 bias bias vss vss sg13_lv_nmos w=2u l=2u
-xm_out gate bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in8 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_in9 bias bias vss vss sg13_lv_nmos w=2u l=2u
+xm_out1 gate bias vss vss sg13_lv_nmos w=2u l=2u
+xm_out2 gate bias vss vss sg13_lv_nmos w=2u l=2u
 
 * vdda detector
 * a pmos diode from vdd and three like it from vdda share one gate and see equal sink currents, so det
 * rises once vdd - vdda is under about n*vt*ln(3), whatever the process. an inverter on vdda would trip near
-* vdd - |vtp| instead. at 1.05 ua/um the pmos run at gm/id 14.9 /v (gmid_tt_pmos, l = 0.5), in moderate
-* inversion, and a dc run trips at 68 mv at tt, 49 at ss and 86 at ff. the sinks are units of the mirror above.
+* vdd - |vtp| instead. the pmos run in moderate inversion, at 1.05 ua/um gm/id 14.9 /v (gmid_tt_pmos, l = 0.5),
+* and a dc run tripped at 68 mv at tt, 49 at ss and 86 at ff with seven input units. the sinks are units of the
+* mirror above, so with nine input units they run at 0.83 ua/um.
 xdet_ref det_gate det_gate vdd vdd sg13_lv_pmos w=2u l=0.5u
 xdet_sense1 det det_gate vdda vdda sg13_lv_pmos w=2u l=0.5u
 xdet_sense2 det det_gate vdda vdda sg13_lv_pmos w=2u l=0.5u
