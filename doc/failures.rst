@@ -374,3 +374,16 @@ Sequencer-driven macro run over the CPU cap
    own at tt (macro_seq), one authentication with every row read through Q, whose response is compared with the
    cell nodes.
 
+
+Array supply ramp half again as slow on the drawn column
+   On the extracted column the macro's VDDA took 298 ns from PWR_EN to 90 % at tt against 194 ns on the schematic
+   (macro, tt, sample 1, by hand, against a shortened copy of the schematic bench), and 336 ns to 95 % against
+   220 ns. By that ratio ss would have reached 95 % about 480 ns after PWR_EN, after the first read of the fixed
+   schedule at 372 ns, and the release cases would not have reached 0.3 V within their bound. The header's ramp
+   is a current into the VDDA load, and each drawn column adds 29.0 fF of vdda wiring (20.2 fF of it to vss), 464
+   fF over the array against the 0.9 pF that the slew current was set for, while the header bench carried only the
+   schematic load. A first CI run of the extracted macro was stopped for this. The slew mirror now has nine input
+   units and two output units (2/9 of the reference against 1/7, 1.56 times the current), and the header and
+   model benches carry the 464 fF. The header bench then gives 129 (ff, 85 C) to 235 ns (ss, -40 C) from 10 to
+   90 %, VDDA_OK at most 298 ns after PWR_EN (ss, -40 C) against the schedule's 339 ns, and a turn-on of 18.8 ns
+   at ss, -40 C against 20 ns (header, every corner, by hand).
