@@ -5,7 +5,6 @@ RUN_FOLDER is signoff's output folder of signoff/modest_key.toml (build/signoff/
 Every PNG is written with the run's name in its metadata, and this script says which files it wrote.
 """
 
-import json
 import re
 import sys
 from pathlib import Path
@@ -66,36 +65,6 @@ def vdda_ramp(run, outdir, run_name):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     save(figure, outdir / "vdda_ramp.png", run_name)
-
-
-def read_cycle(run, outdir, run_name, schedule_path):
-    folder = next((path for path in run_folders(run, "macro") if corner_of(path) == "tt"), None)
-    if folder is None:
-        raise PlotError(f"{run}: no macro run at tt")
-    waves = readout.read_waveforms(folder / "macro.dat")
-    schedule = json.loads(Path(schedule_path).read_text())
-    period = 1e-9 * schedule["period_ns"]
-    start = period * (schedule["readback"][1] + 1) - 0.25 * period
-    time, clock, sense, outputs = [], [], [], {bit: [] for bit in (0, 1)}
-    for index, moment in enumerate(waves.time):
-        if start <= moment <= start + 1.25 * period:
-            time.append(1e9 * (moment - start))
-            clock.append(waves.columns["clk"][index])
-            sense.append(waves.columns["xmacro.sae"][index])
-            for bit in outputs:
-                outputs[bit].append(waves.columns[f"q{bit}"][index])
-    if not time:
-        raise PlotError(f"{folder}: the read-back lies outside the run")
-    figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    axes.plot(time, clock, color="black", linewidth=1, label="CLK")
-    axes.plot(time, sense, color="tab:gray", linewidth=1, label="SAE (inner)")
-    for bit, values in outputs.items():
-        axes.plot(time, values, linewidth=1, label=f"Q{bit}")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, outdir / "read_cycle.png", run_name)
 
 
 def printed(path, name):
@@ -189,7 +158,6 @@ def main(argv):
     outdir.mkdir(parents=True, exist_ok=True)
     try:
         vdda_ramp(run, outdir, run_name)
-        read_cycle(run, outdir, run_name, "build/macro/schedule.json")
         runs = model_runs(run)
         flip_points(runs, outdir, run_name)
         code_sweep(runs, outdir, run_name)

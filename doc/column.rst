@@ -1,0 +1,114 @@
+Drawn column
+============
+
+The column (mk_column) is drawn by layout/mk_column.py with gdstk and signed off as a block of its own in
+signoff/mk_column.toml: zero errors in the kit's KLayout DRC deck, an LVS match by Magic and netgen, and a
+capacitance-only extraction, which every macro-level bench simulates in place of the schematic. It is 3.40 um
+wide and 86.02 um tall (292.5 um2): sixteen cells (40.3 um), then the skew switches, write pull-downs, precharge,
+equaliser and write data latch (22.2 um), then the StrongARM sense amplifier, its set-reset latch and the output
+driver (23.3 um).
+
+.. image:: mk_column.png
+
+Matching
+--------
+
+Each cell is mirror-symmetric about its vertical axis, so the two pull-ups, which set the start-up value, and
+the two pull-downs see the same surroundings, orientation and contact positions. The only asymmetry is the pair
+of cross-coupling bars in Metal1, which are of equal length and sit at different heights. Odd rows are mirrored
+about their lower edge and share the vss and vdda rails and their ties. The four skew switches are two identical
+strips in one orientation, with the VZ and VSK switches mirrored about each bitline contact. The StrongARM input
+pair is a cross-quad of 0.8 um fingers, and the latch, reset, write and precharge strips are mirrored. BL and
+BLB run in the same layers to the same depth and cross only at the input pair.
+
+Two departures from the plan remain. The input pair's end dummies are gate poly on field oxide, because a dummy
+device needs a contacted diffusion of its own and the 3.40 um pitch has no room for it. The nets beside BL and
+BLB differ (the dl spine beside BL, the d_n spine beside BLB), so their wiring differs by 0.8 %, and out_bl and
+out_blb of the sense latch differ by 0.43 fF (5.6 %), which adds to the sense amplifier's offset and has not been
+simulated on its own.
+
+Schematic and extracted figures
+-------------------------------
+
+The schematic figures are those of the schematic column with the estimated bitline load of 8 fF each (runs by
+hand on commit d7a8d6b, two samples a corner; the clock to read data from a copy of the macro bench that stops
+after the read-back). The extracted column_split figures come from `signoff run signoff/mk_column.toml` in the
+CI run of commit 819c00c. The extracted clock to read data at tt comes from a run by hand of the macro bench on
+the extracted column before the header change of that commit (2 samples); its other corners are judged by the
+sign-off run and are not in this table.
+
+.. list-table:: Bitline split, wordline at half VDD to 100 mV, weakest of 16 cells (ns, samples 1 and 2)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, 8 fF a bitline
+     - Extracted
+   * - tt
+     - 0.036, 0.036
+     - 0.058, 0.060
+   * - ss
+     - 0.067, 0.067
+     - 0.109, 0.114
+   * - ff
+     - 0.024, 0.024
+     - 0.040, 0.040
+   * - sf
+     - 0.058, 0.058
+     - 0.094, 0.099
+   * - fs
+     - 0.044, 0.043
+     - 0.071, 0.073
+
+.. list-table:: Clock to read data (ns, samples 1 and 2)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, 8 fF a bitline
+     - Extracted column
+   * - tt
+     - 1.610, 1.615
+     - 1.830, 1.853
+   * - ss
+     - 2.351, 2.355
+     - judged in sign-off
+   * - ff
+     - 1.255, 1.258
+     - judged in sign-off
+   * - sf
+     - 2.065, 2.072
+     - judged in sign-off
+   * - fs
+     - 1.889, 1.894
+     - judged in sign-off
+
+.. list-table:: Extracted wiring capacitance (Magic, capacitance only, coupling counted in full; junctions come from the device models)
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Estimate it replaces
+   * - BL
+     - 19.09 (10.25 to vss, 2.92 to dl, 0.60 to vdda, 0.54 to blb)
+     - 8 fF
+   * - BLB
+     - 18.94 (6.80 to vss, 3.57 to d_n, 3.06 to vdd, 0.60 to vdda)
+     - 8 fF
+   * - q and qb of each cell
+     - 0.884 to 0.890
+     - none
+   * - vdda
+     - 29.0 (20.2 to vss)
+     - none; the header's ramp was set for the schematic load, see the design failures
+   * - StrongARM x1 / x2
+     - 2.06 / 2.11
+     - none
+   * - sense latch out_bl / out_blb
+     - 7.86 / 7.43
+     - none
+
+The drawn bitline carries about 2.4 times its estimate, most of it in the 34 um of Metal3 from the array to the
+input pair, so the split takes about 1.6 times as long. It still meets the column's 0.9 ns row with a wide
+margin, because a cell's read current of about 80 uA moves 25 fF by 100 mV in about 30 ps.
+
+The locked column_split row lists no corners, so signoff runs its samples at the typical corner alone. The
+configuration adds column_split_every_corner, the same limit at the five corners of the column's limits.

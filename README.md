@@ -10,8 +10,8 @@ the cell nodes) mark the stable cells, so that the masked start-up error can sta
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, each size cited from the drain
 current, gm/ID or delay tables that `make tables` builds. The whole macro runs with the kit's mismatch at all five
 corners: it writes and reads back a pattern, returns its start-up word through Q after each of the three
-power-ups and marks the stable cells. The start-up error model, the sequencer logic, the drawn column and the
-datasheet are not built yet; they, and every row not met, are listed in `signoff/pending`.
+power-ups and marks the stable cells. The drawn column, the start-up error model, the sequencer with its flow and the datasheet (in
+doc/) are built; every row not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -57,33 +57,38 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Results
 
-The figures below come from the final CI run: `.ci/run` on a fresh clone of commit 95cb0fc with an empty HOME,
-on 2026-12-24, whose `signoff run signoff/modest_key.toml` ended SIGNOFF OPEN with every miss on the pending
-list. Every figure is from the schematic with estimated wire loads, since no layout is drawn yet, and every row
-with samples carries the kit's mismatch with fixed seeds, two samples a corner.
+The column is drawn (`layout/`), and every macro-level bench simulates it as extracted, with capacitance only.
+
+![the drawn column, cells on the left](doc/mk_column.png)
+
+The figures below, and the runs that made them, are in the datasheet's characteristics; `signoff/pending` lists
+every row that is not met. In short, at the runs named there:
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| function, whole macro: read-back, start-up word through Q against the cell nodes, enrollment order | 0 errors at every corner and sample | 0 | met |
-| clock to read data | 1.25 (ff) to 2.36 ns (ss) | at most 5 ns | met on the schematic |
-| PWR_EN to the first valid start-up word | 211 (ff) to 372 ns (ss) | at most 1000 ns | met |
-| read current at 50 MHz, tt | 64.9 to 65.6 uA | at most 150 uA | met |
-| read current with SKEW_MODE left at 01, tt | 72.8 to 73.3 uA | at most 150 uA | met |
-| read noise margin, worst of 512 cells, 1.08 V, -40 and 85 C | 112.4 mV (fs, 85 C) | at least 80 mV | met at every corner |
-| write margin, worst of 512 cells, sf, 1.08 V | 251.7 mV (-40 C) | above 0 | met |
-| stable cells that flip between 27 C and either end, datasheet code | 0 (ss), 1 (ff) | at most 2 | met |
-| header turn-on, PWR_EN to VDDA at 10 % | 4.7 to 15.3 ns | at most 20 ns | met at every corner and both ends |
-| VDDA 10 to 90 % | 144 (ff, -40 C) to 269 ns (ss, -40 C) | 120 to 300 ns | met at every corner and both ends |
-| VDDA when VDDA_OK asserts | 0.9996·VDD or more | at least 0.95·VDD | met |
-| release skew error at VDDA = 0.3 V, codes 0, datasheet and 15 | 5.51 (tt), 6.45 (ss), 9.99 mV (ff) | at most 2.3 mV | missed (pending) |
-| retention leakage, ff, 85 C, 1.32 V (stretch) | 1452 to 1506 nA | at most 400 nA | missed (pending, gates nothing) |
-| masked bit error, stable fraction, model agreement | no figure | see the specification | the model is not built |
+| drawn column: DRC, LVS, capacitance extraction | zero DRC errors, LVS match | | met (CI run of 819c00c, `signoff/mk_column.toml`, SIGNOFF PASS) |
+| bitline split, weakest of 16 cells, extracted column | 0.040 (ff) to 0.114 ns (ss) | at most 0.9 ns | met at every corner (same run) |
+| clock to read data, extracted column, tt | 1.830 to 1.853 ns | at most 5 ns | met (by hand) |
+| function, read current, extracted column, tt | 0 errors; 98.0 to 98.8 uA | 0; at most 150 uA | met (by hand) |
+| VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met (by hand, 819c00c) |
+| stable fraction at code 2 (model) | 44.0 (fs) to 54.3 % (sf) | at least 50 % | missed at tt sample 2, ff and fs (pending) |
+| masked bit error at code 2 (model) | 0.01 (ss) to 4.28 % (fs) | at most 1 % | missed at ff and fs (pending) |
+| model against the array, tt | 1.50 and 2.90 pp | at most 10 pp | met (by hand) |
+| sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met (by hand) |
+| sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations, 2,238 cells | at least 0 | met (by hand) |
+| authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met (by hand) |
+| release skew error at VDDA = 0.3 V | 5.51 (tt) to 9.99 mV (ff), CI run of 95cb0fc, schematic | at most 2.3 mV | missed (pending) |
+| retention leakage (stretch) | 1452 to 1506 nA, CI run of 95cb0fc, schematic | at most 400 nA | missed (pending) |
 
-The macro marks 112 to 160 of the 256 cells stable at the datasheet code (2) over the corners and samples. The
-planted fault (access and pull-down widths swapped) fails the read noise margin. The runs of that CI run took
-484 core-minutes of CPU in all, 351 of them in the ten macro runs, against the plan's 200 (the CPU budget
-document in doc/ lists every bench); that row is open. The crossings of the ranges that CI's corners leave out
-are in the crossing runs document in doc/.
+The three planted circuit and logic faults and the layout fault are [[fault]] entries of the configurations:
+access and pull-down widths swapped (read noise margin), the skew string's tap units at half width (the model's
+stable fraction, 21.0 and 21.8 % at tt by hand), both skewed power-ups at one polarity (sequencer bench, 15
+failures by hand), and a bitline via dropped from the column (LVS, caught in the CI run of 819c00c).
+
+The whole `.ci/run` of commit 819c00c on a fresh clone was started at 18:35 on 2026-12-24; its macro sign-off
+had not finished when this text was written, so no figure here comes from it except the drawn column's. CPU is
+counted by `make budget` as the seconds that each run printed (its ngspice processes, or the compiles,
+simulations and flow of a command bench); post scripts, tables, layout and unit tests are not counted.
 
 ## Files
 
