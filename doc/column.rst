@@ -33,9 +33,8 @@ Schematic and extracted figures
 The schematic figures are those of the schematic column with the estimated bitline load of 8 fF each (runs by
 hand on commit d7a8d6b, two samples a corner; the clock to read data from a copy of the macro bench that stops
 after the read-back). The extracted column_split figures come from `signoff run signoff/mk_column.toml` in the
-CI run of commit 819c00c. The extracted clock to read data at tt comes from a run by hand of the macro bench on
-the extracted column before the header change of that commit (2 samples); its other corners are judged by the
-sign-off run and are not in this table.
+CI run of commit 819c00c, and so do the extracted clock to read data figures at tt, ss, ff and sf (its macro runs
+at fs had not finished when this table was written).
 
 .. list-table:: Bitline split, wordline at half VDD to 100 mV, weakest of 16 cells (ns, samples 1 and 2)
    :header-rows: 1
@@ -67,19 +66,19 @@ sign-off run and are not in this table.
      - Extracted column
    * - tt
      - 1.610, 1.615
-     - 1.830, 1.853
+     - 1.834, 1.853
    * - ss
      - 2.351, 2.355
-     - judged in sign-off
+     - 2.734, 2.763
    * - ff
      - 1.255, 1.258
-     - judged in sign-off
+     - 1.402, 1.415
    * - sf
      - 2.065, 2.072
-     - judged in sign-off
+     - 2.346, 2.372
    * - fs
      - 1.889, 1.894
-     - judged in sign-off
+     - not finished
 
 .. list-table:: Extracted wiring capacitance (Magic, capacitance only, coupling counted in full; junctions come from the device models)
    :header-rows: 1
@@ -108,7 +107,8 @@ sign-off run and are not in this table.
 
 The drawn bitline carries about 2.4 times its estimate, most of it in the 34 um of Metal3 from the array to the
 input pair, so the split takes about 1.6 times as long. It still meets the column's 0.9 ns row with a wide
-margin, because a cell's read current of about 80 uA moves 25 fF by 100 mV in about 30 ps.
+margin, because a cell's read current of about 80 uA moves 25 fF by 100 mV in about 30 ps. The clock to read data
+grows by 0.15 to 0.41 ns, 2.76 ns at worst against 5 ns.
 
 The locked column_split row lists no corners, so signoff runs its samples at the typical corner alone. The
 configuration adds column_split_every_corner, the same limit at the five corners of the column's limits.

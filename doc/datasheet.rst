@@ -206,9 +206,15 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - Limit
      - Source
      - Run
-   * - clock to read data, tt
-     - 1.830 ns
-     - 1.853 ns
+   * - whole macro: write and read-back, start-up word through Q, enrollment, errors
+     - 0
+     - 0
+     - 0
+     - extracted column
+     - A
+   * - clock to read data
+     - 1.402 ns (ff)
+     - 2.763 ns (ss)
      - at most 5 ns
      - extracted column
      - A
@@ -218,15 +224,15 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - at most 5 ns
      - schematic
      - B
-   * - PWR_EN to the first valid start-up word, tt
-     - 371.8 ns
-     - 371.9 ns
+   * - PWR_EN to the first valid start-up word
+     - 211.4 ns (ff)
+     - 332.8 ns (ss)
      - at most 1000 ns
      - extracted column
      - A
    * - read current at 50 MHz, tt, rppd string off
-     - 98.0 uA
-     - 98.8 uA
+     - 100.2 uA
+     - 100.4 uA
      - at most 150 uA
      - extracted column
      - A
@@ -310,8 +316,8 @@ The retention leakage is a stretch row and is missed.
 
 Runs:
 
-- A: the macro bench on the extracted column at tt, by hand (`signoff sim`) on the files later committed as
-  3d7c719, before the larger header slew current of commit 819c00c.
+- A: the macro runs at tt, ss, ff and sf (two samples each) of the CI run of commit 819c00c, read from their
+  run folders; its runs at fs and the rest of that CI run had not finished when this table was written.
 - B: a copy of the macro bench cut after the read-back, on the schematic column with 8 fF a bitline, by hand
   on commit d7a8d6b.
 - C: the CI run of commit 95cb0fc, on the schematic column; the cell and its read margin are unchanged since.

@@ -68,8 +68,10 @@ every row that is not met. In short, at the runs named there:
 |---|---|---|---|
 | drawn column: DRC, LVS, capacitance extraction | zero DRC errors, LVS match | | met (CI run of 819c00c, `signoff/mk_column.toml`, SIGNOFF PASS) |
 | bitline split, weakest of 16 cells, extracted column | 0.040 (ff) to 0.114 ns (ss) | at most 0.9 ns | met at every corner (same run) |
-| clock to read data, extracted column, tt | 1.830 to 1.853 ns | at most 5 ns | met (by hand) |
-| function, read current, extracted column, tt | 0 errors; 98.0 to 98.8 uA | 0; at most 150 uA | met (by hand) |
+| function, whole macro, extracted column | 0 errors at tt, ss, ff and sf | 0 | met (macro runs of the CI run of 819c00c) |
+| clock to read data, extracted column | 1.402 (ff) to 2.763 ns (ss) | at most 5 ns | met (same runs) |
+| PWR_EN to the first start-up word | 211.4 (ff) to 332.8 ns (ss) | at most 1000 ns | met (same runs) |
+| read current at 50 MHz, tt | 100.2 to 100.4 uA | at most 150 uA | met (same runs) |
 | VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met (by hand, 819c00c) |
 | stable fraction at code 2 (model) | 44.0 (fs) to 54.3 % (sf) | at least 50 % | missed at tt sample 2, ff and fs (pending) |
 | masked bit error at code 2 (model) | 0.01 (ss) to 4.28 % (fs) | at most 1 % | missed at ff and fs (pending) |
@@ -85,8 +87,9 @@ access and pull-down widths swapped (read noise margin), the skew string's tap u
 stable fraction, 21.0 and 21.8 % at tt by hand), both skewed power-ups at one polarity (sequencer bench, 15
 failures by hand), and a bitline via dropped from the column (LVS, caught in the CI run of 819c00c).
 
-The whole `.ci/run` of commit 819c00c on a fresh clone was started at 18:35 on 2026-12-24; its macro sign-off
-had not finished when this text was written, so no figure here comes from it except the drawn column's. CPU is
+The whole `.ci/run` of commit 819c00c on a fresh clone was started at 18:35 on 2026-12-24. When this text was
+written its drawn-column sign-off and its macro runs at tt, ss, ff and sf had finished (2,598 to 2,821 s of CPU
+each, over the 2,700 s cap at tt and ff), and the rest of it had not, so it gave no verdict here. CPU is
 counted by `make budget` as the seconds that each run printed (its ngspice processes, or the compiles,
 simulations and flow of a command bench); post scripts, tables, layout and unit tests are not counted.
 
