@@ -243,11 +243,11 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic cell
      - C
    * - stable cells that change value between 27 C and either end, datasheet code
-     - 0 (ss)
-     - 1 (ff)
+     - 0 (ff)
+     - 1 (ss)
      - at most 2
-     - schematic
-     - C
+     - extracted column
+     - I
    * - bitline split, wordline at half VDD to 100 mV, weakest of 16 cells
      - 0.040 ns (ff)
      - 0.114 ns (ss)
@@ -273,17 +273,17 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic
      - E
    * - stable fraction at code 2
-     - 44.0 % (fs)
-     - 54.3 % (sf)
+     - 42.9 % (fs)
+     - 54.8 % (ss)
      - at least 50 %
      - model
-     - F
+     - I
    * - masked bit error at code 2, -40 to 85 C, 1.08 to 1.32 V
-     - 0.01 % (ss)
-     - 4.28 % (fs)
+     - 0.018 % (ss)
+     - 5.47 % (fs)
      - at most 1 %
      - model
-     - F
+     - I
    * - model against the array, stable fraction, tt
      - 1.50 pp
      - 2.90 pp
@@ -309,8 +309,8 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic
      - C
 
-The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and no
-skew code meets both at every corner by the model. The model reads its flip points before they settle, which
+The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and by
+the runs by hand no skew code meets both at every corner. The model reads its flip points before they settle, which
 makes the stable fraction pessimistic, so these figures are not final; both rows stand open on the pending list.
 The retention leakage is a stretch row and is missed.
 
@@ -325,6 +325,7 @@ Runs:
 - E: the header bench at every corner and both temperature ends, by hand on commit 819c00c.
 - F: the model and agreement benches by hand (`signoff sim`) before commit 819c00c, with the header's earlier
   slew current and load.
+- I: the model and stability runs of the CI run of commit 819c00c, read from their run folders.
 - G: the macro_seq bench at tt, two samples, by hand on the files of commit 3d7c719, before the header change.
 - H: the flow bench by hand on the final sequencer RTL.
 

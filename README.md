@@ -73,8 +73,9 @@ every row that is not met. In short, at the runs named there:
 | PWR_EN to the first start-up word | 211.4 (ff) to 332.8 ns (ss) | at most 1000 ns | met (same runs) |
 | read current at 50 MHz, tt | 100.2 to 100.4 uA | at most 150 uA | met (same runs) |
 | VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met (by hand, 819c00c) |
-| stable fraction at code 2 (model) | 44.0 (fs) to 54.3 % (sf) | at least 50 % | missed at tt sample 2, ff and fs (pending) |
-| masked bit error at code 2 (model) | 0.01 (ss) to 4.28 % (fs) | at most 1 % | missed at ff and fs (pending) |
+| stable fraction at code 2 (model) | 42.9 (fs) to 54.8 % (ss) | at least 50 % | missed at tt sample 2, ff and fs (pending; model runs of the CI run of 819c00c) |
+| masked bit error at code 2 (model) | 0.018 (ss) to 5.47 % (fs) | at most 1 % | missed at ff and fs (pending; same runs) |
+| stable cells that change value, datasheet code | 1 (ss), 0 (ff) | at most 2 | met (stability runs of the same CI run) |
 | model against the array, tt | 1.50 and 2.90 pp | at most 10 pp | met (by hand) |
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met (by hand) |
 | sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations, 2,238 cells | at least 0 | met (by hand) |
