@@ -285,11 +285,11 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - model
      - I
    * - model against the array, stable fraction, tt
-     - 1.50 pp
-     - 2.90 pp
+     - 1.61 pp
+     - 3.60 pp
      - at most 10 pp
      - model and extracted column
-     - F
+     - I
    * - authentication through the sequencer, tt, errors
      - 0
      - 0
@@ -325,7 +325,7 @@ Runs:
 - E: the header bench at every corner and both temperature ends, by hand on commit 819c00c.
 - F: the model and agreement benches by hand (`signoff sim`) before commit 819c00c, with the header's earlier
   slew current and load.
-- I: the model and stability runs of the CI run of commit 819c00c, read from their run folders.
+- I: the model, agreement and stability runs of the CI run of commit 819c00c, read from their run folders.
 - G: the macro_seq bench at tt, two samples, by hand on the files of commit 3d7c719, before the header change.
 - H: the flow bench by hand on the final sequencer RTL.
 

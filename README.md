@@ -76,9 +76,9 @@ every row that is not met. In short, at the runs named there:
 | stable fraction at code 2 (model) | 42.9 (fs) to 54.8 % (ss) | at least 50 % | missed at tt sample 2, ff and fs (pending; model runs of the CI run of 819c00c) |
 | masked bit error at code 2 (model) | 0.018 (ss) to 5.47 % (fs) | at most 1 % | missed at ff and fs (pending; same runs) |
 | stable cells that change value, datasheet code | 1 (ss), 0 (ff) | at most 2 | met (stability runs of the same CI run) |
-| model against the array, tt | 1.50 and 2.90 pp | at most 10 pp | met (by hand) |
+| model against the array, tt | 3.60 and 1.61 pp | at most 10 pp | met (agreement runs of the CI run of 819c00c) |
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met (by hand) |
-| sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations, 2,238 cells | at least 0 | met (by hand) |
+| sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations, 2,238 cells | at least 0 | met (flow run of the CI run of 819c00c; cell count by hand) |
 | authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met (by hand) |
 | release skew error at VDDA = 0.3 V | 5.51 (tt) to 9.99 mV (ff), CI run of 95cb0fc, schematic | at most 2.3 mV | missed (pending) |
 | retention leakage (stretch) | 1452 to 1506 nA, CI run of 95cb0fc, schematic | at most 400 nA | missed (pending) |
