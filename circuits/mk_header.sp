@@ -66,7 +66,7 @@ xref_en ref_top slew_b vdd vdd sg13_lv_pmos w=1u l=0.18u
 xref ref_top bias vss rppd w=0.5e-6 l=13.5e-6 b=7
 xbias_off bias slew_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * mirror of 2/2 units, ratio set by count
-* at 0.83 ua/um each unit runs at gm/id 14.5 /v with vgs 0.31 v (gmid_tt_nmos, l = 2)
+* each unit runs at 0.83 ua/um; at 1.05 ua/um it ran at gm/id 14.3 /v with vgs 0.32 v (gmid_tt_nmos, l = 2)
 xm_in1 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in2 bias bias vss vss sg13_lv_nmos w=2u l=2u
 xm_in3 bias bias vss vss sg13_lv_nmos w=2u l=2u
