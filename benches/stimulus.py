@@ -69,8 +69,10 @@ class Schedule:
         through the rows, so the macro's own hold logic picks the clearing access and the first read.
 
         Without the prelude a plain power-up ramps after one idle cycle. That is only for a run that starts from
-        the discharged operating point with the hold state set, where discharge, preset and release of a plain
-        test would move no node: VDDA, the cell nodes and the bitlines are at VSS and the wordlines low."""
+        the discharged operating point with the hold state set (VDDA, the cell nodes and the bitlines at VSS, the
+        wordlines low) and reads no start-up value against a skewed one: the release's wordline fall moves the
+        cell nodes, so a plain value compared with skewed values needs the same preset and release (design
+        failures)."""
         skewed = mode != "plain"
         if not prelude and (skewed or self.cycles):
             raise ValueError("only a plain power-up from the operating point may leave out its prelude")

@@ -269,7 +269,7 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
    * - PWR_EN to VDDA_OK
      - 
      - 297.8 ns (ss, -40 C)
-     - within the schedule's 339 ns
+     - within the 300 ns that the ramp's 17 cycles leave before their last two
      - schematic
      - E
    * - stable fraction at code 2

@@ -204,3 +204,14 @@ corner against the plans for the drawn column, the model and the sequencer added
        its PWL sources and the sequencer drives a bench of its own at tt, with a pending row that gives the
        CPU figure.
      - per-run CPU in the CPU budget document; the wall time of the CI run
+   * - 26
+     - The whole run no longer fits its time. The ten macro runs on the extracted column take 2,598 to 2,821 s
+       of CPU each, so they need two rounds on 8 cores, and the project's longest rows (macro_seq, release) are
+       queued after every locked row, so they end last; the CI run of commit 897466f took 7,072 s against 100
+       minutes aimed at and 120 allowed.
+     - serious
+     - Ramp cycles cut from 19 to 17 by the header's VDDA_OK on the drawn column; the project's two longest rows
+       queued right after the locked rows; the plain power-up keeps its preset and release, because the release's wordline fall moves
+       the cell nodes (design failures). The total is still over 100 minutes by a list schedule of the run
+       times, and stays on the pending list.
+     - wall time of the CI run of the commit that carries the fix

@@ -387,3 +387,35 @@ Array supply ramp half again as slow on the drawn column
    model benches carry the 464 fF. The header bench then gives 129 (ff, 85 C) to 235 ns (ss, -40 C) from 10 to
    90 %, VDDA_OK at most 298 ns after PWR_EN (ss, -40 C) against the schedule's 339 ns, and a turn-on of 18.8 ns
    at ss, -40 C against 20 ns (header, every corner, by hand).
+
+CI run over its wall time, and a planted fault that could not be counted
+   The CI run of commit 897466f, the first to finish with the drawn column, the model, the agreement, the
+   sequencer's flow and macro_seq, took 7,072 s against the 100 minutes aimed at and 2 minutes under the
+   120-minute limit, and failed: the tap-width fault of mk_skew_ref fails stable_fraction, but that row also
+   fails without it (ff, fs and tt sample 2 at code 2), so signoff could not count the catch. The wall time is
+   set by the ten macro runs, two rounds on 8 cores (2,598 to 2,821 s of CPU each in the CI run of commit
+   819c00c, tt and ff the longest), and by the queue: signoff starts runs in the order of the rows, the locked
+   rows first, so macro_seq (about 1,750 s a run) and release (about 710 s) started only after every locked row's
+   runs had started (4,709 and 4,572 s into the spec check of the CI run of 819c00c) and ended last. Fixes: the ramp of each power-up has 17 cycles instead of 19, since
+   VDDA_OK now comes at most 297.8 ns after PWR_EN (ss, -40 C, header bench by hand at commit 819c00c) against
+   339 ns before the header's slew current was raised (1,820 ns a macro run against 1,940); the function_sequencer
+   and release_skew_error rows are the first of the project's rows, so their runs are queued right after the
+   locked rows' runs (a part of the configuration included before the locked limits was tried in the CI run of
+   commit b3dc8d1 to queue them first, and gave nothing, since signoff merges the locked limits first whatever
+   the order of the includes); the fault has a pending row while stable_fraction is missed. A list schedule of the
+   run times of the CI run of 819c00c puts the run near 110 minutes with these fixes, still over 100 (CPU budget
+   in the pending list).
+
+Plain power-up straight from the operating point
+   To shorten the macro run further, its first power-up (plain) was started from the discharged operating point
+   without discharge, preset and release, as the leakage bench does, on the reasoning that in plain mode they
+   move no node there. The macro runs with that schedule (17 ramp cycles, 1,660 ns) gave order errors, cells with
+   a plain value outside their two skewed values: 5 and 0 at tt, 2 and 1 at ss (macro, tt and ss, samples 1 and
+   2, `signoff sim` on a working copy of commit 897466f with that schedule; the tt figures from the post script
+   rerun by hand against that schedule, which had been rewritten while the runs finished), and 43 of the 256 plain start-up values at tt
+   sample 1 (18 at ss sample 1) differed from the plain power-up with its prelude in the CI run of 819c00c. The
+   release does move the nodes: the wordlines fall over about 80 ns while the access devices couple each cell's
+   nodes to its wordline, and the cells take that kick before VDDA rises, so a plain value that is compared with
+   skewed values must have the same preset and release as they have. The macro keeps the prelude on every
+   power-up, as the sequencer runs it. The leakage bench still ramps from the operating point, since it reads no
+   start-up value.
