@@ -33,8 +33,8 @@ Schematic and extracted figures
 The schematic figures are those of the schematic column with the estimated bitline load of 8 fF each (runs by
 hand on commit d7a8d6b, two samples a corner; the clock to read data from a copy of the macro bench that stops
 after the read-back). The extracted column_split figures come from `signoff run signoff/mk_column.toml` in the
-CI run of commit 819c00c, and so do the extracted clock to read data figures at tt, ss, ff and sf (its macro runs
-at fs had not finished when this table was written).
+CI run of commit b3dc8d1 (the same as in that of 819c00c), and the extracted clock to read data figures from the
+macro runs of the same CI run.
 
 .. list-table:: Bitline split, wordline at half VDD to 100 mV, weakest of 16 cells (ns, samples 1 and 2)
    :header-rows: 1
@@ -78,7 +78,7 @@ at fs had not finished when this table was written).
      - 2.346, 2.372
    * - fs
      - 1.889, 1.894
-     - not finished
+     - 2.190, 2.211
 
 .. list-table:: Extracted wiring capacitance (Magic, capacitance only, coupling counted in full; junctions come from the device models)
    :header-rows: 1
@@ -93,8 +93,9 @@ at fs had not finished when this table was written).
      - 18.94 (6.80 to vss, 3.57 to d_n, 3.06 to vdd, 0.60 to vdda)
      - 8 fF
    * - q and qb of each cell
-     - 0.884 to 0.890
-     - none
+     - 0.884 to 0.890 (cell 5: q 0.224 to vdda and 0.198 to vss, qb 0.151 and 0.268)
+     - none; the unequal split between the rails offsets every cell toward 1 as VDDA ramps, see the design
+       failures
    * - vdda
      - 29.0 (20.2 to vss)
      - none; the header's ramp was set for the schematic load, see the design failures

@@ -1,8 +1,9 @@
 CPU budget
 ==========
 
-Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 95cb0fc with an empty HOME (2026-12-24; its spec check took 4,062 s of wall time on 8 cores, with nothing else running). Each figure is the cpu_s that the run
-printed at its end (user and system time of its ngspice process); post scripts are not counted.
+Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit b3dc8d1 with an empty HOME (2026-12-24 and 25; 6,747 s of wall time on 8 cores, its spec check 5,829 s and its faults 835 s, with nothing else running). Each figure is the cpu_s that the run
+printed at its end: the user and system time of its ngspice processes, or of the compiles, simulations
+and flow of a command bench. Post scripts, tables, layout and unit tests are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -11,37 +12,69 @@ printed at its end (user and system time of its ngspice process); post scripts a
      - Runs
      - CPU s, each
      - CPU s, total
+   * - column
+     - 10
+     - 19 to 31
+     - 235
+   * - agreement
+     - 2
+     - 724 to 751
+     - 1474
+   * - flow
+     - 1
+     - 260 to 260
+     - 260
    * - header
      - 10
-     - 108 to 119
-     - 1127
+     - 156 to 174
+     - 1657
    * - leakage
      - 2
-     - 582 to 602
-     - 1184
+     - 758 to 790
+     - 1548
    * - macro
      - 10
-     - 1914 to 2289
-     - 21063
+     - 2541 to 2776
+     - 26573
+   * - macro_seq
+     - 2
+     - 1522 to 1610
+     - 3131
+   * - model
+     - 10
+     - 159 to 187
+     - 1738
    * - release
      - 3
-     - 549 to 650
-     - 1786
+     - 858 to 994
+     - 2786
    * - rsnm
      - 20
-     - 13 to 19
-     - 313
+     - 20 to 24
+     - 449
+   * - sequencer
+     - 1
+     - 0 to 0
+     - 0
    * - stability
      - 4
-     - 665 to 919
-     - 3148
+     - 990 to 1326
+     - 4578
    * - write_margin
      - 4
-     - 14 to 17
-     - 61
+     - 21 to 24
+     - 90
    * - rsnm under fault access_pulldown_swapped
      - 20
-     - 17 to 20
-     - 368
+     - 18 to 28
+     - 436
+   * - sequencer under fault sequencer_same_polarity
+     - 1
+     - 0 to 0
+     - 0
+   * - model under fault skew_tap_width
+     - 10
+     - 144 to 187
+     - 1643
 
-Total: 29050 CPU seconds, 484 core-minutes, against a budget of 200.
+Total: 46598 CPU seconds, 777 core-minutes, against a budget of 200.

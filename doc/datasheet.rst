@@ -238,96 +238,104 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - A
    * - read noise margin, worst of 512 cells, 1.08 V, -40 and 85 C
      - 112.4 mV (fs, 85 C)
-     -
+     - 193.0 mV
      - at least 80 mV
      - schematic cell
-     - C
+     - A
    * - stable cells that change value between 27 C and either end, datasheet code
      - 0 (ff)
      - 1 (ss)
      - at most 2
      - extracted column
-     - I
+     - A
    * - bitline split, wordline at half VDD to 100 mV, weakest of 16 cells
      - 0.040 ns (ff)
      - 0.114 ns (ss)
      - at most 0.9 ns
      - extracted column
-     - D
+     - A
    * - VDDA 10 to 90 %
      - 129 ns (ff, 85 C)
      - 235 ns (ss, -40 C)
      - 120 to 300 ns
      - schematic header, drawn columns' vdda wiring as load
-     - E
+     - A
    * - PWR_EN to VDDA at 10 %
      - 5.5 ns
      - 18.8 ns (ss, -40 C)
      - at most 20 ns
      - schematic
-     - E
+     - A
    * - PWR_EN to VDDA_OK
      - 
      - 297.8 ns (ss, -40 C)
      - within the 300 ns that the ramp's 17 cycles leave before their last two
-     - schematic
-     - E
+     - schematic header, drawn columns' vdda wiring as load
+     - A
    * - stable fraction at code 2
      - 42.9 % (fs)
      - 54.8 % (ss)
      - at least 50 %
      - model
-     - I
+     - A
    * - masked bit error at code 2, -40 to 85 C, 1.08 to 1.32 V
      - 0.018 % (ss)
      - 5.47 % (fs)
      - at most 1 %
      - model
-     - I
+     - A
    * - model against the array, stable fraction, tt
      - 1.61 pp
      - 3.60 pp
      - at most 10 pp
      - model and extracted column
-     - I
+     - A
    * - authentication through the sequencer, tt, errors
      - 0
      - 0
      - 0
      - extracted column, sequencer through d_cosim
-     - G
+     - A
    * - sequencer setup and hold slack, 5 % derate
      - 0.064 ns hold (fast)
      - 4.020 ns setup (slow)
      - at least 0
      - routed sequencer
-     - H
+     - A
+   * - write noise margin, worst of 512 cells, sf, 1.08 V, -40 and 85 C
+     - 251.7 mV (-40 C)
+     - 293.7 mV
+     - at least 0
+     - schematic cell
+     - A
+   * - cell node difference against its skew when VDDA crosses 0.3 V, codes 0, 2 and 15, no mismatch
+     - 13.3 mV (tt)
+     - 284.6 mV (ff)
+     - at most 2.3 mV
+     - extracted column
+     - A
    * - retention leakage, ff, 85 C, 1.32 V (stretch)
-     - 1452 nA
-     - 1506 nA
+     - 1493 nA
+     - 1504 nA
      - at most 400 nA
      - schematic
-     - C
+     - A
 
 The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and by
 the runs by hand no skew code meets both at every corner. The model reads its flip points before they settle, which
 makes the stable fraction pessimistic, so these figures are not final; both rows stand open on the pending list.
-The retention leakage is a stretch row and is missed.
+The skew error at release is missed at every corner on the extracted column: the drawn cell couples q more
+to VDDA and qb more to VSS, which gives every cell the same offset of about 8 mV by the time VDDA reaches 0.3 V
+at tt, and at ff, 85 C the cells regenerate on it before 0.3 V (design failures). The retention leakage is a
+stretch row and is missed.
 
 Runs:
 
-- A: the macro runs at tt, ss, ff and sf (two samples each) of the CI run of commit 819c00c, read from their
-  run folders; its runs at fs and the rest of that CI run had not finished when this table was written.
+- A: `.ci/run` on a fresh clone of commit b3dc8d1 with an empty HOME, read from its run folders and signoff's
+  tables: `signoff run` on signoff/mk_column.toml (SIGNOFF PASS) and on signoff/modest_key.toml (SIGNOFF OPEN,
+  every miss on the pending list).
 - B: a copy of the macro bench cut after the read-back, on the schematic column with 8 fF a bitline, by hand
   on commit d7a8d6b.
-- C: the CI run of commit 95cb0fc, on the schematic column; the cell and its read margin are unchanged since.
-- D: `signoff run signoff/mk_column.toml` in the CI run of commit 819c00c.
-- E: the header bench at every corner and both temperature ends, by hand on commit 819c00c.
-- F: the model and agreement benches by hand (`signoff sim`) before commit 819c00c, with the header's earlier
-  slew current and load.
-- I: the model, agreement and stability runs of the CI run of commit 819c00c, read from their run folders.
-- G: the macro_seq bench at tt, two samples, by hand on the files of commit 3d7c719, before the header change.
-- H: the flow bench by hand on the final sequencer RTL.
 
 Plots
 -----
@@ -337,23 +345,23 @@ their captions.
 
 .. figure:: vdda_ramp.png
 
-   VDDA after PWR_EN at every corner and both temperature ends (run E). The step between 0.4 and 0.85 V is the
+   VDDA after PWR_EN at every corner and both temperature ends (run A). The step between 0.4 and 0.85 V is the
    cells of the header bench's array regenerating together, because that bench has no mismatch and every cell
    starts from the same 3 mV offset. The jump at the end is VDDA_OK pulling the switch gate to ground.
 
 .. figure:: flip_points.png
 
    Cell offsets at 27 C and 1.20 V, in the VSK applied at the skew switches, with the datasheet code's VSK
-   marked (run F). A cell outside the dashed lines is marked stable.
+   marked (run A). A cell outside the dashed lines is marked stable.
 
 .. figure:: code_sweep.png
 
-   Stable fraction and masked bit error against the skew code at ss, ff, sf and fs, two samples each (run F).
+   Stable fraction and masked bit error against the skew code at every corner, two samples each (run A).
    Masked errors under 1e-4 % are drawn at 1e-4 %.
 
 .. figure:: error_by_end.png
 
-   Masked bit error at code 2 against each end of the temperature and supply range alone (run F). The hot ends
+   Masked bit error at code 2 against each end of the temperature and supply range alone (run A). The hot ends
    set the error at the fast-NMOS corners.
 
 .. figure:: mk_column.png

@@ -212,6 +212,6 @@ corner against the plans for the drawn column, the model and the sequencer added
      - serious
      - Ramp cycles cut from 19 to 17 by the header's VDDA_OK on the drawn column; the project's two longest rows
        queued right after the locked rows; the plain power-up keeps its preset and release, because the release's wordline fall moves
-       the cell nodes (design failures). The total is still over 100 minutes by a list schedule of the run
-       times, and stays on the pending list.
-     - wall time of the CI run of the commit that carries the fix
+       the cell nodes (design failures). The total is still over 100 minutes and stays on the pending list.
+     - the CI run of commit b3dc8d1: exit 0 after 6,747 s (spec check 5,829 s, faults 835 s), 777
+       core-minutes in the CPU budget document

@@ -402,9 +402,10 @@ CI run over its wall time, and a planted fault that could not be counted
    and release_skew_error rows are the first of the project's rows, so their runs are queued right after the
    locked rows' runs (a part of the configuration included before the locked limits was tried in the CI run of
    commit b3dc8d1 to queue them first, and gave nothing, since signoff merges the locked limits first whatever
-   the order of the includes); the fault has a pending row while stable_fraction is missed. A list schedule of the
-   run times of the CI run of 819c00c puts the run near 110 minutes with these fixes, still over 100 (CPU budget
-   in the pending list).
+   the order of the includes); the fault has a pending row while stable_fraction is missed. The CI run of commit b3dc8d1,
+   with these fixes, exited 0 after 6,747 s, still over 100 minutes: its macro runs took 2,541 to 2,776 s, only
+   about a fiftieth less than before for a schedule a sixteenth shorter (what the cut cycles themselves cost was
+   not measured), and the work itself, 777 core-minutes, needs about 97 minutes on 8 cores (CPU budget in the pending list).
 
 Plain power-up straight from the operating point
    To shorten the macro run further, its first power-up (plain) was started from the discharged operating point
@@ -419,3 +420,21 @@ Plain power-up straight from the operating point
    skewed values must have the same preset and release as they have. The macro keeps the prelude on every
    power-up, as the sequencer runs it. The leakage bench still ramps from the operating point, since it reads no
    start-up value.
+
+Skew error at release on the extracted column: a layout offset in every cell
+   On the extracted column the release bench gave 13.3 (tt), 17.6 (ss) and 284.6 mV (ff) against 2.3 mV (CI run
+   of commit b3dc8d1), where the schematic gave 5.5, 6.5 and 10.0 mV (CI run of 95cb0fc). The bench has no
+   mismatch, and its eight sampled cells all moved alike: in the plain case, whose target is 0, the node
+   difference q - qb was 2.7 mV when VDDA passed 0.1 V, 5.0 at 0.2 V and 8.0 at 0.3 V at tt (8.6 at ss), and
+   at ff it grew from 2.3 mV at 0.25 V to 16 mV at 0.3 V, and in the skewed cases to full swing (read from that
+   run's release waveforms). The extraction shows why: q has 0.224 fF to vdda and 0.198 fF to vss, qb 0.151 and
+   0.268 fF, with equal totals (cell 5 of the column). The cross-coupling bars are the drawn cell's one
+   asymmetry: q crosses on the upper bar beside the pull-ups' vdda contact and qb on the lower bar beside the
+   pull-downs' vss contact, so as VDDA ramps it lifts q about 0.07 fF more than qb, a systematic offset toward 1
+   in every cell, and at ff, 85 C, where the cells regenerate before VDDA reaches 0.3 V, they all resolve on it.
+   The macro's function is unaffected (0 errors at every corner), but the offset biases every cell's start-up
+   the same way, and the model, which simulates the schematic cell, does not see it. Fix, not yet made: give
+   each storage node the same coupling to both rails, for instance a matching metal stub of vss beside the upper
+   bar and of vdda beside the lower one (alternating the bar order between neighbours would only alternate the
+   offset's sign), then check the extracted capacitances and rerun the release and macro benches. It waits for a whole CI run, which takes
+   about 112 minutes.

@@ -66,33 +66,35 @@ every row that is not met. In short, at the runs named there:
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| drawn column: DRC, LVS, capacitance extraction | zero DRC errors, LVS match | | met (CI run of 819c00c, `signoff/mk_column.toml`, SIGNOFF PASS) |
-| bitline split, weakest of 16 cells, extracted column | 0.040 (ff) to 0.114 ns (ss) | at most 0.9 ns | met at every corner (same run) |
-| function, whole macro, extracted column | 0 errors at tt, ss, ff and sf | 0 | met (macro runs of the CI run of 819c00c) |
-| clock to read data, extracted column | 1.402 (ff) to 2.763 ns (ss) | at most 5 ns | met (same runs) |
-| PWR_EN to the first start-up word | 211.4 (ff) to 332.8 ns (ss) | at most 1000 ns | met (same runs) |
-| read current at 50 MHz, tt | 100.2 to 100.4 uA | at most 150 uA | met (same runs) |
-| VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met (by hand, 819c00c) |
-| stable fraction at code 2 (model) | 42.9 (fs) to 54.8 % (ss) | at least 50 % | missed at tt sample 2, ff and fs (pending; model runs of the CI run of 819c00c) |
-| masked bit error at code 2 (model) | 0.018 (ss) to 5.47 % (fs) | at most 1 % | missed at ff and fs (pending; same runs) |
-| stable cells that change value, datasheet code | 1 (ss), 0 (ff) | at most 2 | met (stability runs of the same CI run) |
-| model against the array, tt | 3.60 and 1.61 pp | at most 10 pp | met (agreement runs of the CI run of 819c00c) |
-| sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met (by hand) |
-| sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations, 2,238 cells | at least 0 | met (flow run of the CI run of 819c00c; cell count by hand) |
-| authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met (by hand) |
-| release skew error at VDDA = 0.3 V | 5.51 (tt) to 9.99 mV (ff), CI run of 95cb0fc, schematic | at most 2.3 mV | missed (pending) |
-| retention leakage (stretch) | 1452 to 1506 nA, CI run of 95cb0fc, schematic | at most 400 nA | missed (pending) |
+| drawn column: DRC, LVS, capacitance extraction | zero DRC errors, LVS match | | met (`signoff/mk_column.toml`, SIGNOFF PASS) |
+| bitline split, weakest of 16 cells, extracted column | 0.040 (ff) to 0.114 ns (ss) | at most 0.9 ns | met at every corner |
+| function, whole macro, extracted column | 0 errors at every corner and sample | 0 | met |
+| clock to read data, extracted column | 1.402 (ff) to 2.763 ns (ss) | at most 5 ns | met |
+| PWR_EN to the first start-up word | 211.4 (ff) to 332.8 ns (ss) | at most 1000 ns | met |
+| read current at 50 MHz, tt | 100.2 to 100.4 uA | at most 150 uA | met |
+| read noise margin, worst of 512 cells | 112.4 mV (fs, 85 C) | at least 80 mV | met |
+| VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met |
+| stable fraction at code 2 (model) | 42.9 (fs) to 54.8 % (ss) | at least 50 % | missed at tt sample 2, ff and fs (pending) |
+| masked bit error at code 2 (model) | 0.018 (ss) to 5.47 % (fs) | at most 1 % | missed at ff and fs (pending) |
+| stable cells that change value, datasheet code | 1 (ss), 0 (ff) | at most 2 | met |
+| model against the array, tt | 3.60 and 1.61 pp | at most 10 pp | met |
+| sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met |
+| sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations | at least 0 | met |
+| authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met |
+| release skew error at VDDA = 0.3 V, extracted column | 13.3 (tt) to 284.6 mV (ff) | at most 2.3 mV | missed (pending; a layout offset in every cell, see the design failures) |
+| retention leakage (stretch) | 1493 to 1504 nA | at most 400 nA | missed (pending) |
+
+Every figure in the table comes from `.ci/run` on a fresh clone of commit b3dc8d1 with an empty HOME, which
+exited 0 after 6,747 s of wall time on 8 cores: SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the
+macro, every miss on the pending list. That is over the 100 minutes aimed at (`cpu_budget` on the pending list).
 
 The three planted circuit and logic faults and the layout fault are [[fault]] entries of the configurations:
-access and pull-down widths swapped (read noise margin), the skew string's tap units at half width (the model's
-stable fraction, 21.0 and 21.8 % at tt by hand), both skewed power-ups at one polarity (sequencer bench, 15
-failures by hand), and a bitline via dropped from the column (LVS, caught in the CI run of 819c00c).
-
-The whole `.ci/run` of commit 819c00c on a fresh clone was started at 18:35 on 2026-12-24. When this text was
-written its drawn-column sign-off and its macro runs at tt, ss, ff and sf had finished (2,598 to 2,821 s of CPU
-each, over the 2,700 s cap at tt and ff), and the rest of it had not, so it gave no verdict here. CPU is
-counted by `make budget` as the seconds that each run printed (its ngspice processes, or the compiles,
-simulations and flow of a command bench); post scripts, tables, layout and unit tests are not counted.
+access and pull-down widths swapped (read noise margin, caught), the skew string's tap units at half width (the
+model's stable fraction, 21.0 and 21.8 % at tt by hand; signoff cannot count it while that row is missed
+without the fault, so it is on the pending list), both skewed power-ups at one polarity (sequencer bench,
+caught), and a bitline via dropped from the column (LVS, caught), all in the same run. CPU is counted by `make
+budget` as the seconds that each run printed (its ngspice processes, or the compiles, simulations and flow of a
+command bench); post scripts, tables, layout and unit tests are not counted.
 
 ## Files
 
