@@ -433,7 +433,8 @@ Skew error at release on the extracted column: a layout offset in every cell
    pull-downs' vss contact, so as VDDA ramps it lifts q about 0.07 fF more than qb, a systematic offset toward 1
    in every cell, and at ff, 85 C, where the cells regenerate before VDDA reaches 0.3 V, they all resolve on it.
    The macro's function is unaffected (0 errors at every corner), but the offset biases every cell's start-up
-   the same way, and the model, which simulates the schematic cell, does not see it. Fix, not yet made: give
+   the same way: the plain start-up words of that run's macro runs hold 177 to 211 ones of 256 at tt, ss and
+   fs, 168 at sf and 124 to 136 at ff. The model, which simulates the schematic cell, does not see it. Fix, not yet made: give
    each storage node the same coupling to both rails, for instance a matching metal stub of vss beside the upper
    bar and of vdda beside the lower one (alternating the bar order between neighbours would only alternate the
    offset's sign), then check the extracted capacitances and rerun the release and macro benches. It waits for a whole CI run, which takes
