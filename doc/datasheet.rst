@@ -322,7 +322,7 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - A
 
 The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and by
-the runs by hand no skew code meets both at every corner. The model reads its flip points before they settle, which
+the model's code sweep in run A (plot below) no code from 0 to 5 meets both at every corner. The model reads its flip points before they settle, which
 makes the stable fraction pessimistic, so these figures are not final; both rows stand open on the pending list.
 The skew error at release is missed at every corner on the extracted column: the drawn cell couples q more
 to VDDA and qb more to VSS, which gives every cell the same offset of about 8 mV by the time VDDA reaches 0.3 V
