@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -68,7 +69,7 @@ def vdda_ramp(run, outdir, run_name):
 
 
 def printed(path, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", Path(path).read_text())
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", Path(path).read_text())
     if not found:
         raise PlotError(f"{path}: no {name}")
     return float(found[-1])
@@ -150,6 +151,38 @@ def error_by_end(runs, outdir, run_name):
     save(figure, outdir / "error_by_end.png", run_name)
 
 
+def one_read(run, outdir, run_name):
+    """The slowest bit's second read-back at each corner's first sample, from the clock edge that starts it."""
+    figure, (clock_axes, data_axes) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    for folder in run_folders(run, "macro"):
+        if not folder.name.endswith("_sample_1"):
+            continue
+        corner = corner_of(folder)
+        log = folder / "run.log"
+        start = printed(log, "t_readback") + 25e-9
+        delay = printed(log, "t_clk_q_ns")
+        waves = readout.read_waveforms(folder / "macro_read.dat")
+        time = numpy.array(waves.time)
+        names = [name for name in waves.columns if name.startswith("q")]
+        if len(names) != 1:
+            raise PlotError(f"{folder}: macro_read.dat holds {len(names)} data outputs, not one")
+        clock, sense, data = (numpy.array(waves.columns[name]) for name in ("clk", "xmacro.sae", names[0]))
+        edge = time[numpy.argmax((time >= start) & (clock >= 0.5 * clock.max()))]
+        window = (time >= edge - 0.5e-9) & (time <= edge + 4e-9)
+        shifted = 1e9 * (time[window] - edge)
+        clock_axes.plot(shifted, clock[window], color=COLOURS[corner], linewidth=1)
+        clock_axes.plot(shifted, sense[window], ":", color=COLOURS[corner], linewidth=1)
+        data_axes.plot(shifted, data[window], color=COLOURS[corner], linewidth=1,
+                       label=f"{corner} ({names[0].upper()}, {delay:.2f} ns)")
+    clock_axes.set_ylabel("CLK, SAE dotted (V)")
+    data_axes.set_ylabel("Q of the slowest bit (V)")
+    data_axes.set_xlabel("time from CLK at half VDD (ns), second read-back, sample 1")
+    for axes in (clock_axes, data_axes):
+        axes.grid(alpha=0.3)
+    data_axes.legend(fontsize=7)
+    save(figure, outdir / "one_read.png", run_name)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -162,6 +195,7 @@ def main(argv):
         flip_points(runs, outdir, run_name)
         code_sweep(runs, outdir, run_name)
         error_by_end(runs, outdir, run_name)
+        one_read(run, outdir, run_name)
     except (OSError, KeyError, readout.WaveformError, model.ModelError, PlotError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

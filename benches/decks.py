@@ -53,7 +53,7 @@ def write_margin():
 def header_array():
     """The header bench's load: 256 cells on one bitline pair, row 0 on wl0 and the rest closed."""
     lines = [MARK, "* array, with the supply grid that mk_array adds to the header's own wire", "cgrid vdda 0 300f",
-             "* the vdda wiring of the 16 drawn columns, 29.0 ff each in the column's extraction", "cwire vdda 0 464f"]
+             "* the vdda wiring of the 16 drawn columns, 31.7 ff each in the column's extraction", "cwire vdda 0 507f"]
     for row in range(ROWS):
         wordline = "wl0" if row == 0 else "0"
         lines += [f"xcell{row}_{column} bl blb {wordline} vdda 0 mk_bitcell" for column in range(COLUMNS)]

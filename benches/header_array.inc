@@ -1,8 +1,8 @@
 * written by benches/decks.py; edit the generator, not this file
 * array, with the supply grid that mk_array adds to the header's own wire
 cgrid vdda 0 300f
-* the vdda wiring of the 16 drawn columns, 29.0 ff each in the column's extraction
-cwire vdda 0 464f
+* the vdda wiring of the 16 drawn columns, 31.7 ff each in the column's extraction
+cwire vdda 0 507f
 xcell0_0 bl blb wl0 vdda 0 mk_bitcell
 xcell0_1 bl blb wl0 vdda 0 mk_bitcell
 xcell0_2 bl blb wl0 vdda 0 mk_bitcell

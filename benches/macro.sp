@@ -28,17 +28,22 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tcq$bit trig v(clk) val=$&half td=$&from rise=1 targ v(q$bit) val=$&half td=$&from cross=1
   if tcq$bit > worst
     let worst = tcq$bit
+    set slowest = $bit
   end
 end
 let t_clk_q_ns = worst*1e9
 print t_clk_q_ns
+echo "slowest_bit = $slowest"
+
+* the slowest bit's read at the simulator's own time points, for the datasheet's plot of one read
+set wr_singlescale
+set wr_vecnames
+wrdata macro_read.dat v(clk) v(xmacro.sae) v(q$slowest)
 
 * running charge, so the post script can average the current exactly
 let charge = integ(-i(vdd))
 * the waveforms on the 2 ns grid of the transient, scalars left out
 linearize
-set wr_singlescale
-set wr_vecnames
 wrdata macro.dat all
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc

@@ -23,8 +23,8 @@ ROWS = 16
 ROW_CELLS = 16
 ACCESS_PAIR_F = 0.6e-15
 # the array's supply load beyond the header's own 300 fF: 300 fF of grid, the vdda wiring of the 16 drawn
-# columns (29.0 fF each in the column's extraction) and about 1.2 fF a cell
-ARRAY_GRID_F = 300e-15 + 16 * 29.0e-15
+# columns (31.7 fF each in the column's extraction) and about 1.2 fF a cell
+ARRAY_GRID_F = 300e-15 + 16 * 31.7e-15
 CELL_SUPPLY_F = 1.2e-15
 PRESET_NS = 2.0
 BREAK_NS = 2.0
@@ -37,7 +37,44 @@ def row_of(cell):
     return cell % ROWS
 
 
-def fixture(cells=CELLS, source_um=2.0):
+# the drawn cell is taken from the extracted column at this row, away from both ends of the array
+DRAWN_ROW = 5
+DRAWN_PORTS = {"bl": "bl", "blb": "blb", f"wl{DRAWN_ROW}": "wl", "vdda": "vdda", "vss": "vss",
+               f"xcell{DRAWN_ROW}_q": "q", f"xcell{DRAWN_ROW}_qb": "qb"}
+
+
+def drawn_cell(netlist_text):
+    """mk_bitcell_drawn: one cell of the extracted mk_column, its six devices with their drawn junctions and its
+    wiring capacitance, or None when the column in the netlist is not the extracted one. Coupling to the
+    neighbouring cells' nodes and wordlines (a few aF) goes to vss."""
+    body = re.search(r"^\.subckt mk_column .*?^\.ends", netlist_text, re.M | re.S)
+    if not body:
+        raise BenchError("the netlist has no mk_column")
+    own = {f"xcell{DRAWN_ROW}_q", f"xcell{DRAWN_ROW}_qb"}
+    devices, capacitors = [], []
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and own & {words[1], words[2]}:
+            capacitors.append(words)
+        elif len(words) > 5 and words[0].upper().startswith("X") and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos") \
+                and own & {words[1], words[3]}:
+            devices.append(words)
+    if not devices:
+        return None
+    if len(devices) != 6:
+        raise BenchError(f"the extracted cell of row {DRAWN_ROW} has {len(devices)} devices, not 6")
+    port = lambda net: DRAWN_PORTS.get(net, "vss")
+    lines = [f"* row {DRAWN_ROW} of the extracted column", ".subckt mk_bitcell_drawn bl blb wl vdda vss"]
+    for number, words in enumerate(devices):
+        lines.append(" ".join([f"xd{number}"] + [port(net) for net in words[1:5]] + words[5:]))
+    for number, words in enumerate(capacitors):
+        ends = [port(net) for net in words[1:3]]
+        if ends[0] != ends[1]:
+            lines.append(f"cw{number} {ends[0]} {ends[1]} {words[3]}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def fixture(cells=CELLS, source_um=2.0, cell_name="mk_bitcell"):
     """The cells, each on its own bitline pair and skew sources, under the decoder's release and the header's ramp.
 
     A skew u toward 1 puts u on the q side and 0 on the qb side, a negative one -u on the qb side. Each side has its
@@ -69,7 +106,7 @@ def fixture(cells=CELLS, source_um=2.0):
         lines.append(f"cwl{row} wl{row} 0 {13e-15 + (ROW_CELLS - present) * ACCESS_PAIR_F:.4g}")
     lines += ["", "* cells"]
     for cell in range(cells):
-        lines += [f"x{cell} bl{cell} blb{cell} wl{row_of(cell)} vdda 0 mk_bitcell",
+        lines += [f"x{cell} bl{cell} blb{cell} wl{row_of(cell)} vdda 0 {cell_name}",
                   f"vsq{cell} sq{cell} 0 0", f"vsqb{cell} sqb{cell} 0 0"]
         lines += [f"xrq{cell} sq{cell} rq{cell} 0 rppd w=0.5e-6 l={source_um}e-6",
                   f"xrqb{cell} sqb{cell} rqb{cell} 0 rppd w=0.5e-6 l={source_um}e-6"]
@@ -178,8 +215,11 @@ def spread_sources(cells):
 
 def cells_deck(header, netlist, cells=CELLS):
     saves = " ".join(f"v(x{cell}.q) v(x{cell}.qb)" for cell in range(cells))
+    drawn = drawn_cell(Path(netlist).read_text())
+    cell_name = "mk_bitcell_drawn" if drawn else "mk_bitcell"
     return "\n".join([f"modest-key model: flip points of {cells} cells", f".include {header}", f".include {netlist}",
-                      ".param supply=1.2", fixture(cells), *spread_sources(cells), "",
+                      drawn or "* no extracted column: the schematic cell", ".param supply=1.2",
+                      fixture(cells, cell_name=cell_name), *spread_sources(cells), "",
                       "* temperature probe, checked against each condition", "btemp tsense 0 v=temper", "",
                       f".save v(vdda) v(vdd) v(tsense) v(spread) {saves}", ".end", ""])
 

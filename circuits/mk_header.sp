@@ -57,7 +57,7 @@ xsin slew slew_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * slew reference
 * 58 kohm of rppd in eight legs sets about 15 ua at tt, off outside the ramp. two units against nine sink the
-* replica current, and vdda with the array's 1.4 pf (0.46 pf of it the drawn columns' vdda wiring, 29.0 ff a
+* replica current, and vdda with the array's 1.4 pf (0.51 pf of it the drawn columns' vdda wiring, 31.7 ff a
 * column in the extraction) rises 10 to 90 % in about 200 ns. rppd moves 10 % over the resistor corners,
 * rhigh 25 %.
 * no table applies to rppd. the enable device has 141.7 ua (id_extra_tt) against the 15 ua, and the off device

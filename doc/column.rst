@@ -15,7 +15,12 @@ Matching
 
 Each cell is mirror-symmetric about its vertical axis, so the two pull-ups, which set the start-up value, and
 the two pull-downs see the same surroundings, orientation and contact positions. The only asymmetry is the pair
-of cross-coupling bars in Metal1, which are of equal length and sit at different heights. Odd rows are mirrored
+of cross-coupling bars in Metal1, which are of equal length and sit at different heights. The upper bar (q) lies
+beside the pull-ups' vdda contact and the n-well, the lower one (qb) beside the pull-downs' vss contact, which
+alone gave q 0.073 fF more to vdda than qb and qb 0.070 fF more to vss. Two Metal1 fingers over the well, vdda
+beside qb and vss beside q, each 0.18 um from its node, cancel that difference, so that both nodes have the same
+capacitance to each rail; the Metal2 jog that takes vss to its finger has a twin on the other side, so BL and BLB
+keep the same neighbours. Odd rows are mirrored
 about their lower edge and share the vss and vdda rails and their ties. The four skew switches are two identical
 strips in one orientation, with the VZ and VSK switches mirrored about each bitline contact. The StrongARM input
 pair is a cross-quad of 0.8 um fingers, and the latch, reset, write and precharge strips are mirrored. BL and
@@ -80,6 +85,10 @@ macro runs of the same CI run.
      - 1.889, 1.894
      - 2.190, 2.211
 
+The capacitances below are those of the present layout, with the rail fingers (`signoff run
+signoff/mk_column.toml --only drawn`, by hand on the commit that added them). The timing figures above come from
+the layout before the fingers, whose bitlines carried 0.74 fF (BL) and 0.73 fF (BLB) less.
+
 .. list-table:: Extracted wiring capacitance (Magic, capacitance only, coupling counted in full; junctions come from the device models)
    :header-rows: 1
 
@@ -87,17 +96,16 @@ macro runs of the same CI run.
      - Wiring (fF)
      - Estimate it replaces
    * - BL
-     - 19.09 (10.25 to vss, 2.92 to dl, 0.60 to vdda, 0.54 to blb)
+     - 19.83 (11.08 to vss, 2.92 to dl, 0.54 to vdda, 0.54 to blb)
      - 8 fF
    * - BLB
-     - 18.94 (6.80 to vss, 3.57 to d_n, 3.06 to vdd, 0.60 to vdda)
+     - 19.67 (7.53 to vss, 3.57 to d_n, 3.06 to vdd, 0.63 to vdda)
      - 8 fF
    * - q and qb of each cell
-     - 0.884 to 0.890 (cell 5: q 0.224 to vdda and 0.198 to vss, qb 0.151 and 0.268)
-     - none; the unequal split between the rails offsets every cell toward 1 as VDDA ramps, see the design
-       failures
+     - 0.950 to 0.953 (cell 5: q 0.220 to vdda and 0.268 to vss, qb 0.220 and 0.267)
+     - none
    * - vdda
-     - 29.0 (20.2 to vss)
+     - 31.7 (22.0 to vss)
      - none; the header's ramp was set for the schematic load, see the design failures
    * - StrongARM x1 / x2
      - 2.06 / 2.11

@@ -324,9 +324,11 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
 The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and by
 the model's code sweep in run A (plot below) no code from 0 to 5 meets both at every corner. The model reads its flip points before they settle, which
 makes the stable fraction pessimistic, so these figures are not final; both rows stand open on the pending list.
-The skew error at release is missed at every corner on the extracted column: the drawn cell couples q more
-to VDDA and qb more to VSS, which gives every cell the same offset of about 8 mV by the time VDDA reaches 0.3 V
-at tt, and at ff, 85 C the cells regenerate on it before 0.3 V (design failures). The retention leakage is a
+The skew error at release is missed at every corner on the extracted column. In run A the drawn cell still
+coupled q more to VDDA and qb more to VSS, which gave every cell the same offset of about 8 mV by the time VDDA
+reached 0.3 V at tt. The cell now has two Metal1 fingers that balance that coupling, and the release bench by
+hand then gives 7.33 mV at tt and 8.66 mV at ss, the gain loss of the release, and 284.5 mV at ff, where the
+cells regenerate on their skew, in its own direction, before VDDA reaches 0.3 V (design failures). The retention leakage is a
 stretch row and is missed.
 
 Runs:

@@ -331,6 +331,25 @@ Model power-ups run to every cell's resolution
    (model, tt, hand run, seed 1), the runaway that the 0.1 ns step avoids elsewhere. The power-ups stop
    again once the largest difference passes 0.15 V.
 
+Model search that reads each cell after it resolves
+   The waveforms of the model bench (tt, sample 1) show why the early reading is short: the cells near their
+   flip points decide one by one between 165 and 195 ns (VDDA 0.56 to 0.75 V), and the zero crossing of a
+   pair read at successive times keeps moving until each cell regenerates (0.46 of its final size at 140 ns,
+   0.98 at 160 ns, 1.10 at the cell's own reading). A pair read late on one side of a flip point places it too
+   close to itself (an error of about 0.27 of the pair's distance), while a pair that straddles it reads it
+   within 0.33 mV rms. A search was built with a fine pair at 4 mV either side of the coarse estimate, each run
+   continuing until every cell has passed 0.2 V, a third run placed from that pair, and each cell read against
+   the run that ended on its other value where the first of the two passes 0.1 V. Power-ups to full swing at
+   0.5 mV either side then took opposite values for 56 of 100 cells (13 with the present search), and the
+   model gave 52.0 to 58.2 % stable at every corner that finished, with 1.75 to 3.38 % masked error at ff and
+   fs. It was not kept. With gear, every run past the first snaps stopped with 'Timestep too small' at 0.5,
+   0.25 and 0.2 ns, with either solver, ideal skew resistors, the decoder's hold tied low or no B sources
+   (chgtol 1e-16 passed at about twice the CPU): a storage node holds far less charge than chgtol, so no step
+   is cut when a cell snaps. Trapezoidal integration ran through at tt, but it stopped at 217.4 ns at ss
+   sample 2 with singular-matrix warnings in the header, ss sample 1 took 179.1 s of the 180 s, and the plan
+   keeps gear on every transient. The attempts (runs by hand under a working folder, one sample at a time) are
+   in the pending row model_search.
+
 Skewed power-ups with one cycle of discharge
    The first sequencer bench (benches/sequencer/run.sh) counted "preset before two cycles of discharge" at
    the second and third power-ups of the enrollment. The sequencer lowered PWR_EN in the first discharge
@@ -434,8 +453,95 @@ Skew error at release on the extracted column: a layout offset in every cell
    in every cell, and at ff, 85 C, where the cells regenerate before VDDA reaches 0.3 V, they all resolve on it.
    The macro's function is unaffected (0 errors at every corner), but the offset biases every cell's start-up
    the same way: the plain start-up words of that run's macro runs hold 177 to 211 ones of 256 at tt, ss and
-   fs, 168 at sf and 124 to 136 at ff. The model, which simulates the schematic cell, does not see it. Fix, not yet made: give
-   each storage node the same coupling to both rails, for instance a matching metal stub of vss beside the upper
-   bar and of vdda beside the lower one (alternating the bar order between neighbours would only alternate the
-   offset's sign), then check the extracted capacitances and rerun the release and macro benches. It waits for a whole CI run, which takes
-   about 112 minutes.
+   fs, 168 at sf and 124 to 136 at ff. The model, which simulates the schematic cell, does not see it.
+
+   Fix: each storage node now has the same coupling to both rails. Removing shapes one at a time from a
+   three-cell extraction showed that the n-well and the pull-ups' vdda contact beside the upper bar, and the
+   vss contact beside the lower one, make up the difference, and that moving the well edge within its rules
+   changes it by under 0.01 fF, because Magic's fringe from each bar reaches well and substrate alike. A vdda
+   finger in Metal1 down from the rail beside qb and a vss finger beside q, both over the well and 0.18 um from
+   their nodes, cancel it; their lengths (0.33 and 0.32 um) were set from the extraction, and a twin of the
+   vss finger's Metal2 jog on the BLB side keeps the bitlines' neighbours alike (with one jog, BL carried 0.8
+   fF more than BLB). Cell 5 now has 0.220 fF to vdda on both nodes and 0.268 and 0.267 fF to vss, and every
+   cell is within 0.004 fF of that; BL and BLB carry 19.83 and 19.67 fF. On the extracted column the release
+   bench's plain case now ends 0.13 mV from its target at tt, against 8.0 mV before, and release_skew_error is
+   7.33 mV at tt (release, tt, `signoff sim` by hand with the first cut of the fingers, which had the single
+   jog); the rest of it is the gain loss of the release that the schematic also shows. The macro at tt (by
+   hand, same layout) has 0 function errors, 135 and 132 ones in its plain start-up words (samples 1 and 2,
+   against 177 and 186) and 109 and 111 stable cells (against 125 and 130, which the offset had inflated), and
+   each run took 2,356 to 2,387 s of CPU (2,744 and 2,776 s at tt in the CI run of b3dc8d1, which had eight
+   runs side by side, so the figures are not comparable one for one).
+
+Masked error and stable fraction at ff: cell sizes tried
+   At ff the model gives 43.5 to 47.0 % stable and 2.7 to 3.0 % masked error at code 2 (CI run of commit
+   b3dc8d1), with a flip spread of 17.5 to 18.6 mV and a drift of 6.4 to 6.7 mV at 85 C. The spread is smaller
+   than at ss and sf (21.7 to 22.5 mV), which pointed to the NMOS devices taking a share of the start-up
+   decision at fast NMOS corners. Five cell sizings were tried on the schematic cell, each with the model bench
+   at ff on a copy of the project (`signoff sim signoff/modest_key.toml model --corner ff --schematic`, samples 1
+   and 2, commit 4ad7bf3 with only mk_bitcell changed; the first two runs' folders were reused, so only the
+   range of their spread and drift is known):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Stable (%)
+        - Masked (%)
+        - Flip spread (mV)
+        - Drift (mV)
+      * - pull-down 0.30/0.18 um
+        - 42.4, 39.6
+        - 2.14, 1.96
+        - 16.1 to 16.8
+        - 6.9 to 7.0
+      * - pull-down 0.40/0.25 um
+        - 41.3, 38.4
+        - 1.01, 0.57
+        - 15.7 to 16.4
+        - 6.3 to 7.2
+      * - access 0.15/0.18 um
+        - 42.4, 39.0
+        - 3.43, 10.90
+        - 16.8, 15.9
+        - 6.7, 8.3
+      * - both of the last two
+        - 37.3, 33.2
+        - 1.21, 1.65
+        - 15.1, 14.1
+        - 6.1, 6.5
+      * - pull-down 0.20/0.13 um
+        - 45.0, 42.5
+        - 4.79, 5.56
+        - 17.7, 17.1
+        - 7.7, 8.1
+
+   Every larger or longer NMOS device narrowed the flip spread, so the stable fraction fell further below 50 %,
+   while the drift stayed between 6 and 8 mV; the one sizing that brought the masked error near 1 % left 38 to
+   41 % stable. A narrower pull-down raised the drift. None was kept. The drift at ff is not set by the NMOS
+   sizes alone, and the flip-point reading in the pending list is the next suspect.
+
+   A one-cell deck by hand (schematic devices without mismatch, nodes started from the skew, bitlines held at
+   it, VDDA ramped in 200 ns, flip points bisected to 0.02 mV) gave each device's weight in the flip point: a
+   10 mV threshold offset on one pull-up moves it by 12.1 to 13.5 mV at tt, ff and fs at all three
+   temperatures, but one on a pull-down by 2.5 mV at ff and 27 C and by only 0.6 mV at ff and 85 C (2.7 and
+   1.4 mV at fs, 2.8 and 2.1 mV at tt; 3.1 mV at -40 C), and one on an access device by 0.5 mV and 0.1 mV (ss
+   and sf at 85 C gave no usable bisection in that deck and are left out). The pull-ups' weight hardly moves
+   with temperature; the pull-downs' weight falls by three quarters at fast NMOS when hot, so at ff and fs the
+   pull-down mismatch, which widens the flip spread at 27 C, turns into drift at 85 C. At ff the spread needed
+   for 50 % stable at code 2 is 20.9 mV (14.1 mV at 0.674 sigma), and the larger pull-down of the table, which
+   leaves the spread mostly to the pull-ups, gave 15.7 to 16.4 mV, so the minimum-size pull-ups alone do not
+   reach it.
+
+Model against the array once the cell was balanced
+   With the rail-balancing fingers, the agreement bench at tt gave a gap of 14.37 and 3.86 points (model 51.1
+   and 48.8 % stable, array 36.7 and 44.9 %; `signoff sim ... agreement --corner tt` by hand), over the row's
+   10 points at sample 1. The model simulated the schematic cell, whose nodes lack the drawn cell's wiring
+   (0.95 fF a node, 0.30 fF of it between q and qb) and whose devices have the kit's default junctions. Before
+   the fix the array's offset toward 1 had raised its stable count (125 and 130 cells in the macro runs of the
+   CI run of b3dc8d1, 109 and 111 after it), which hid the difference. The model bench now builds its cell from
+   the extracted column in its netlist (row 5: the six devices with their drawn junctions and every wiring
+   capacitor on q and qb, couplings to the neighbours' nodes sent to vss), and falls back to the schematic
+   cell only when the column is a schematic. With it the gap is 9.94 and 5.14 points (model 46.7 and 50.1 %),
+   met but close to the limit. A bitline load equal to the extracted BL (19.8 fF in place of 8 fF) changed no
+   figure. What still separates the model's 100 cells from the array's 256 is open; with 100 cells the
+   model's stable fraction alone varies by a few points from one draw to the next.

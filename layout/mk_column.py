@@ -162,7 +162,11 @@ def bitcell():
     The two inverters, their contacts and the access devices are mirror images, so the pull-up pair and the
     pull-down pair see the same surroundings. Only the cross-coupling must cross the axis: q goes over on the
     upper bar and qb on the lower one, two bars of equal length, which is the cell's one asymmetry and is in
-    metal alone.
+    metal alone. The upper bar lies beside the pull-ups' vdda contact and the n-well and the lower one beside
+    the pull-downs' vss contact, so the bars alone give q 0.073 fF more to vdda than qb and qb 0.070 fF more
+    to vss (the kit's extraction), which moved every cell toward 1 as VDDA ramps. Two metal1 fingers beside the
+    storage nodes over the well, a vdda finger by qb and a vss finger by q, give the opposite coupling, so each
+    node has the same capacitance to each rail (0.220 fF to vdda, 0.268 and 0.267 fF to vss).
     """
     cell = gdstk.Cell("mk_bitcell")
     top = CELL_HEIGHT
@@ -224,6 +228,15 @@ def bitcell():
     pair(cell, METAL1, 0.835, 0.94, 1.055, 1.38)
     pair(cell, METAL2, 0.80, 0.85, 1.09, 1.35)
     box(cell, METAL3, -HALF_WIDTH, 0.95, HALF_WIDTH, 1.25)
+
+    # rail balance of the storage nodes: a vdda finger down from the rail beside qb and a vss finger beside q,
+    # each 0.18 um from its node, 0.33 and 0.32 um long, lengths set by the extracted capacitances
+    box(cell, METAL1, 0.83, 2.12 - 0.33, 0.99, top)
+    box(cell, METAL1, -1.16, 2.12 - 0.32, -0.83, 2.12)  # 0.33 um wide for the metal1 minimum area
+    via1(cell, -0.975, 1.975)
+    # vss reaches the finger on a metal2 jog from the left vss strap; the right strap has the same jog, so that
+    # BL and BLB keep the same neighbours
+    pair(cell, METAL2, 0.36, 1.825, 1.075, 2.125)
 
     # bitlines
     pair(cell, METAL1, 1.06, 0.50, 1.55, 0.76)
