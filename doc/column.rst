@@ -38,8 +38,7 @@ Schematic and extracted figures
 The schematic figures are those of the schematic column with the estimated bitline load of 8 fF each (runs by
 hand on commit d7a8d6b, two samples a corner; the clock to read data from a copy of the macro bench that stops
 after the read-back). The extracted column_split figures come from `signoff run signoff/mk_column.toml` in the
-CI run of commit b3dc8d1 (the same as in that of 819c00c), and the extracted clock to read data figures from the
-macro runs of the same CI run.
+CI run of commit 7c97e01, and the extracted clock to read data figures from the macro runs of the same CI run.
 
 .. list-table:: Bitline split, wordline at half VDD to 100 mV, weakest of 16 cells (ns, samples 1 and 2)
    :header-rows: 1
@@ -49,19 +48,19 @@ macro runs of the same CI run.
      - Extracted
    * - tt
      - 0.036, 0.036
-     - 0.058, 0.060
+     - 0.059, 0.062
    * - ss
      - 0.067, 0.067
-     - 0.109, 0.114
+     - 0.112, 0.117
    * - ff
      - 0.024, 0.024
-     - 0.040, 0.040
+     - 0.041, 0.042
    * - sf
      - 0.058, 0.058
-     - 0.094, 0.099
+     - 0.097, 0.101
    * - fs
      - 0.044, 0.043
-     - 0.071, 0.073
+     - 0.072, 0.074
 
 .. list-table:: Clock to read data (ns, samples 1 and 2)
    :header-rows: 1
@@ -71,23 +70,23 @@ macro runs of the same CI run.
      - Extracted column
    * - tt
      - 1.610, 1.615
-     - 1.834, 1.853
+     - 1.835, 1.853
    * - ss
      - 2.351, 2.355
-     - 2.734, 2.763
+     - 2.737, 2.763
    * - ff
      - 1.255, 1.258
-     - 1.402, 1.415
+     - 1.402, 1.416
    * - sf
      - 2.065, 2.072
-     - 2.346, 2.372
+     - 2.346, 2.373
    * - fs
      - 1.889, 1.894
      - 2.190, 2.211
 
-The capacitances below are those of the present layout, with the rail fingers (`signoff run
-signoff/mk_column.toml --only drawn`, by hand on the commit that added them). The timing figures above come from
-the layout before the fingers, whose bitlines carried 0.74 fF (BL) and 0.73 fF (BLB) less.
+The capacitances below are those of the same layout, with the rail fingers (`signoff run
+signoff/mk_column.toml --only drawn`, by hand on commit 7c97e01). The fingers added 0.74 fF to BL and 0.73 fF
+to BLB, which slowed the split by about 3 % and left the clock to read data within 3 ps of the layout before them.
 
 .. list-table:: Extracted wiring capacitance (Magic, capacitance only, coupling counted in full; junctions come from the device models)
    :header-rows: 1

@@ -226,13 +226,13 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - B
    * - PWR_EN to the first valid start-up word
      - 211.4 ns (ff)
-     - 332.8 ns (ss)
+     - 352.8 ns (ss)
      - at most 1000 ns
      - extracted column
      - A
    * - read current at 50 MHz, tt, rppd string off
-     - 100.2 uA
-     - 100.4 uA
+     - 95.3 uA
+     - 98.4 uA
      - at most 150 uA
      - extracted column
      - A
@@ -243,50 +243,50 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic cell
      - A
    * - stable cells that change value between 27 C and either end, datasheet code
-     - 0 (ff)
-     - 1 (ss)
+     - 0
+     - 0
      - at most 2
      - extracted column
      - A
    * - bitline split, wordline at half VDD to 100 mV, weakest of 16 cells
-     - 0.040 ns (ff)
-     - 0.114 ns (ss)
+     - 0.041 ns (ff)
+     - 0.117 ns (ss)
      - at most 0.9 ns
      - extracted column
      - A
    * - VDDA 10 to 90 %
-     - 129 ns (ff, 85 C)
-     - 235 ns (ss, -40 C)
+     - 133 ns (ff, 85 C)
+     - 242 ns (ss, -40 C)
      - 120 to 300 ns
      - schematic header, drawn columns' vdda wiring as load
      - A
    * - PWR_EN to VDDA at 10 %
      - 5.5 ns
-     - 18.8 ns (ss, -40 C)
+     - 19.4 ns (ss, -40 C)
      - at most 20 ns
      - schematic
      - A
    * - PWR_EN to VDDA_OK
      - 
-     - 297.8 ns (ss, -40 C)
-     - within the 300 ns that the ramp's 17 cycles leave before their last two
+     - 305.4 ns (ss, -40 C)
+     - within the 300 ns that the ramp's 17 cycles leave before their last two (missed, see the pending list)
      - schematic header, drawn columns' vdda wiring as load
      - A
    * - stable fraction at code 2
-     - 42.9 % (fs)
-     - 54.8 % (ss)
+     - 37.4 % (fs)
+     - 55.0 % (sf)
      - at least 50 %
-     - model
+     - model, drawn cell
      - A
    * - masked bit error at code 2, -40 to 85 C, 1.08 to 1.32 V
-     - 0.018 % (ss)
-     - 5.47 % (fs)
+     - 0.075 % (ss)
+     - 49.5 % (fs)
      - at most 1 %
-     - model
+     - model, drawn cell
      - A
    * - model against the array, stable fraction, tt
-     - 1.61 pp
-     - 3.60 pp
+     - 5.14 pp
+     - 9.94 pp
      - at most 10 pp
      - model and extracted column
      - A
@@ -309,31 +309,32 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic cell
      - A
    * - cell node difference against its skew when VDDA crosses 0.3 V, codes 0, 2 and 15, no mismatch
-     - 13.3 mV (tt)
-     - 284.6 mV (ff)
+     - 8.49 mV (tt)
+     - 284.5 mV (ff)
      - at most 2.3 mV
      - extracted column
      - A
    * - retention leakage, ff, 85 C, 1.32 V (stretch)
-     - 1493 nA
-     - 1504 nA
+     - 1495 nA
+     - 1508 nA
      - at most 400 nA
      - schematic
      - A
 
-The masked bit error and the stable fraction miss at ff and fs (and the stable fraction at tt, sample 2), and by
-the model's code sweep in run A (plot below) no code from 0 to 5 meets both at every corner. The model reads its flip points before they settle, which
-makes the stable fraction pessimistic, so these figures are not final; both rows stand open on the pending list.
-The skew error at release is missed at every corner on the extracted column. In run A the drawn cell still
-coupled q more to VDDA and qb more to VSS, which gave every cell the same offset of about 8 mV by the time VDDA
-reached 0.3 V at tt. The cell now has two Metal1 fingers that balance that coupling, and the release bench by
-hand then gives 7.33 mV at tt and 8.66 mV at ss, the gain loss of the release, and 284.5 mV at ff, where the
-cells regenerate on their skew, in its own direction, before VDDA reaches 0.3 V (design failures). The retention leakage is a
-stretch row and is missed.
+The masked bit error and the stable fraction miss at ff and fs and at one sample of tt each, and by the model's
+code sweep in run A (plot below) no code from 0 to 5 meets both at every corner. The model simulates the drawn
+cell, taken from the extracted column. It reads its flip points before they settle, and at 85 C at ff and fs
+one cell that runs away early makes it read every cell at a lower VDDA than at enrollment, which is where the
+masked errors of 42 and 49 % come from, so these figures are not final; both rows stand open on the pending
+list. The skew error at release is missed at every corner on the extracted column: at tt and ss it is the gain
+loss of the release (each node keeps about nine tenths of its skew), and at ff the cells regenerate on their
+skew, in its own direction, before VDDA reaches 0.3 V (design failures). The drawn cell's earlier offset
+toward 1 is gone, since each node now has the same capacitance to both rails: the plain start-up words of run
+A hold 122 to 140 ones of 256 at every corner. The retention leakage is a stretch row and is missed.
 
 Runs:
 
-- A: `.ci/run` on a fresh clone of commit b3dc8d1 with an empty HOME, read from its run folders and signoff's
+- A: `.ci/run` on a fresh clone of commit 7c97e01 with an empty HOME, read from its run folders and signoff's
   tables: `signoff run` on signoff/mk_column.toml (SIGNOFF PASS) and on signoff/modest_key.toml (SIGNOFF OPEN,
   every miss on the pending list).
 - B: a copy of the macro bench cut after the read-back, on the schematic column with 8 fF a bitline, by hand
@@ -370,5 +371,8 @@ their captions.
 
    The drawn column, cells on the left; layout/plot_column.py from build/gds/mk_column.gds.
 
-A plot of one read from CLK to Q is not given: the macro bench writes its waveforms on a 2 ns grid, which is
-coarser than the clock to read data.
+.. figure:: one_read.png
+
+   One read at each corner, sample 1, on the extracted column: CLK and SAE (dotted) above, and below Q of the
+   bit that the macro bench found slowest, on the second read-back, where every bit toggles (run A). The macro
+   bench writes that bit at the simulator's own time points; the legend gives the clock to read data.

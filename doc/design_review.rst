@@ -98,7 +98,7 @@ corner against the plans for the drawn column, the model and the sequencer added
        the skew reference.
      - none needed
    * - 13
-     - An inverter on VDDA cannot trip near 0.9·VDD. Its real trip is near VDD - |Vtp|, so the first rows could
+     - An inverter on VDDA cannot trip near 0.9·VDD. Its real trip is near VDD - \|Vtp\|, so the first rows could
        be read on a partly raised array supply.
      - serious
      - VDDA_OK needs both the header's gate near ground and a detector that compares VDD - VDDA with a PMOS
@@ -215,3 +215,14 @@ corner against the plans for the drawn column, the model and the sequencer added
        the cell nodes (design failures). The total is still over 100 minutes and stays on the pending list.
      - the CI run of commit b3dc8d1: exit 0 after 6,747 s (spec check 5,829 s, faults 835 s), 777
        core-minutes in the CPU budget document
+   * - 27
+     - The drawn cell leans toward 1. The cross-coupling bars put q beside the pull-ups' vdda contact and the
+       n-well and qb beside the pull-downs' vss contact (q 0.224 and qb 0.151 fF to vdda), so every cell takes
+       the same offset as VDDA ramps: 177 to 211 ones of 256 in the plain start-up words at tt, ss and fs, and
+       release_skew_error 13.3 mV at tt, in the CI run of commit b3dc8d1.
+     - serious
+     - Two Metal1 fingers over the well, vdda beside qb and vss beside q, sized from the extraction, give both
+       nodes 0.220 fF to vdda and 0.267 to 0.268 fF to vss; the model simulates the drawn cell, taken from the
+       extracted column, so that it still agrees with the array once the offset is gone (design failures).
+     - the CI run of commit 7c97e01: 122 to 140 ones of 256 at every corner, release_skew_error 8.49 mV at tt,
+       the model against the array 9.94 and 5.14 points

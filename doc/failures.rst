@@ -470,7 +470,25 @@ Skew error at release on the extracted column: a layout offset in every cell
    hand, same layout) has 0 function errors, 135 and 132 ones in its plain start-up words (samples 1 and 2,
    against 177 and 186) and 109 and 111 stable cells (against 125 and 130, which the offset had inflated), and
    each run took 2,356 to 2,387 s of CPU (2,744 and 2,776 s at tt in the CI run of b3dc8d1, which had eight
-   runs side by side, so the figures are not comparable one for one).
+   runs side by side, so the figures are not comparable one for one). The CI run of commit 7c97e01, with the
+   drawn fingers, confirms it at every corner: 122 to 140 ones of 256 in the plain start-up words, 0 function
+   errors, release_skew_error 8.49 (tt), 8.66 (ss) and 284.5 mV (ff, where the cells regenerate on their own
+   skew before 0.3 V), and macro runs of 2,287 to 2,589 s.
+
+VDDA_OK later than the ramp cycles allow
+   The fingers add 2.7 fF of vdda wiring to each column (31.7 fF), and the header bench, which carries the
+   drawn columns' wiring as its load, now gives VDDA_OK 305.4 ns after PWR_EN at ss, -40 C (297.8 ns before; CI
+   run of commit 7c97e01). The macro schedule's 17 ramp cycles were sized for VDDA_OK and two cycles more, and
+   now leave 1.7 cycles. The macro runs of that CI run still read every word correctly (no late or missed
+   reads), with the first word at ss sample 2 one cycle later (352.8 ns). Fix, not yet run: 18 ramp cycles.
+
+Model end readings at 85 C on the drawn cell
+   With the drawn cell, the model's masked error at ff and fs sample 2 rose to 42.1 and 49.5 % (CI run of commit
+   7c97e01). The waveforms of ff sample 2 show the cause in the bench, not in the cells: at 85 C and 1.32 V one
+   cell regenerates first, and since every cell is read at the last point where all differences are under 0.1 V,
+   the whole run is read at VDDA 0.29 V, against 0.42 V at enrollment, so the hot flip points come out at about
+   a third of their enrolled size (drift slopes of -0.43 and -0.70). Each cell must be read at its own
+   resolution, which is the open flip-point search of the pending list.
 
 Masked error and stable fraction at ff: cell sizes tried
    At ff the model gives 43.5 to 47.0 % stable and 2.7 to 3.0 % masked error at code 2 (CI run of commit

@@ -67,26 +67,28 @@ every row that is not met. In short, at the runs named there:
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | drawn column: DRC, LVS, capacitance extraction | zero DRC errors, LVS match | | met (`signoff/mk_column.toml`, SIGNOFF PASS) |
-| bitline split, weakest of 16 cells, extracted column | 0.040 (ff) to 0.114 ns (ss) | at most 0.9 ns | met at every corner |
+| bitline split, weakest of 16 cells, extracted column | 0.041 (ff) to 0.117 ns (ss) | at most 0.9 ns | met at every corner |
 | function, whole macro, extracted column | 0 errors at every corner and sample | 0 | met |
 | clock to read data, extracted column | 1.402 (ff) to 2.763 ns (ss) | at most 5 ns | met |
-| PWR_EN to the first start-up word | 211.4 (ff) to 332.8 ns (ss) | at most 1000 ns | met |
-| read current at 50 MHz, tt | 100.2 to 100.4 uA | at most 150 uA | met |
+| PWR_EN to the first start-up word | 211.4 (ff) to 352.8 ns (ss) | at most 1000 ns | met |
+| read current at 50 MHz, tt | 95.3 to 98.4 uA | at most 150 uA | met |
 | read noise margin, worst of 512 cells | 112.4 mV (fs, 85 C) | at least 80 mV | met |
-| VDDA 10 to 90 %, drawn columns' load | 129 (ff, 85 C) to 235 ns (ss, -40 C) | 120 to 300 ns | met |
-| stable fraction at code 2 (model) | 42.9 (fs) to 54.8 % (ss) | at least 50 % | missed at tt sample 2, ff and fs (pending) |
-| masked bit error at code 2 (model) | 0.018 (ss) to 5.47 % (fs) | at most 1 % | missed at ff and fs (pending) |
-| stable cells that change value, datasheet code | 1 (ss), 0 (ff) | at most 2 | met |
-| model against the array, tt | 3.60 and 1.61 pp | at most 10 pp | met |
+| VDDA 10 to 90 %, drawn columns' load | 133 (ff, 85 C) to 242 ns (ss, -40 C) | 120 to 300 ns | met |
+| stable fraction at code 2 (model, drawn cell) | 37.4 (fs) to 55.0 % (sf) | at least 50 % | missed at tt sample 1, ff and fs (pending) |
+| masked bit error at code 2 (model, drawn cell) | 0.075 (ss) to 49.5 % (fs) | at most 1 % | missed at tt sample 2, ff and fs (pending; the largest figures are the bench's early reading at 85 C) |
+| stable cells that change value, datasheet code | 0 (ss), 0 (ff) | at most 2 | met |
+| model against the array, tt | 9.94 and 5.14 pp | at most 10 pp | met |
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met |
 | sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations | at least 0 | met |
 | authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met |
-| release skew error at VDDA = 0.3 V, extracted column | 13.3 (tt) to 284.6 mV (ff) | at most 2.3 mV | missed (pending; a layout offset in every cell, see the design failures) |
-| retention leakage (stretch) | 1493 to 1504 nA | at most 400 nA | missed (pending) |
+| release skew error at VDDA = 0.3 V, extracted column | 8.49 (tt) to 284.5 mV (ff) | at most 2.3 mV | missed (pending; the release's gain loss, and at ff the cells regenerate before 0.3 V) |
+| retention leakage (stretch) | 1495 to 1508 nA | at most 400 nA | missed (pending) |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit b3dc8d1 with an empty HOME, which
-exited 0 after 6,747 s of wall time on 8 cores: SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the
-macro, every miss on the pending list. That is over the 100 minutes aimed at (`cpu_budget` on the pending list).
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 7c97e01 with an empty HOME, which
+exited 0 after 6,084 s of wall time on 8 cores: SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the
+macro, every miss on the pending list. That is just over the 100 minutes aimed at (`cpu_budget` on the pending
+list). The plain start-up words of its macro runs hold 122 to 140 ones of 256 at every corner, now that each
+cell node has the same capacitance to both rails (design failures).
 
 The three planted circuit and logic faults and the layout fault are [[fault]] entries of the configurations:
 access and pull-down widths swapped (read noise margin, caught), the skew string's tap units at half width (the
