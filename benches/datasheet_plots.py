@@ -167,7 +167,10 @@ def one_read(run, outdir, run_name):
         if len(names) != 1:
             raise PlotError(f"{folder}: macro_read.dat holds {len(names)} data outputs, not one")
         clock, sense, data = (numpy.array(waves.columns[name]) for name in ("clk", "xmacro.sae", names[0]))
-        edge = time[numpy.argmax((time >= start) & (clock >= 0.5 * clock.max()))]
+        rising = (time >= start) & (clock >= 0.5 * clock.max())
+        if not rising.any():
+            raise PlotError(f"{folder}: CLK does not rise after {1e9 * start:.1f} ns in macro_read.dat")
+        edge = time[numpy.argmax(rising)]
         window = (time >= edge - 0.5e-9) & (time <= edge + 4e-9)
         shifted = 1e9 * (time[window] - edge)
         clock_axes.plot(shifted, clock[window], color=COLOURS[corner], linewidth=1)
