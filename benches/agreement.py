@@ -68,7 +68,7 @@ def main():
         search = model_bench.Search(session, folder)
         enrolled, _, gain, metastable = model_bench.enrollment(search)
         session.close()
-        noise_log = model_bench.batch(model_bench.noise_deck(header, metastable), folder, "noise")
+        noise_log = model_bench.batch(model_bench.noise_deck(header, netlist, metastable), folder, "noise")
         noise = model_bench.noise_figures(noise_log)
 
         schedule = stimulus.array(ramp_cycles=stimulus.RESOLVED_CYCLES)

@@ -371,11 +371,14 @@ def string_map(text):
     return codes
 
 
-def noise_deck(header, metastable):
+def noise_deck(header, netlist, metastable):
+    """The cell of the cells deck, the drawn one when the netlist holds the extracted column."""
+    drawn = drawn_cell(Path(netlist).read_text())
     return "\n".join([
         "modest-key model: differential node noise at the metastable point", f".include {header}",
-        f".include {ROOT}/circuits/mk_bitcell.sp", "", "* one cell at the supply where the enrollment reading is taken",
-        f"vvdda vdda 0 dc {metastable:.6f} ac 1", "x1 0 0 0 vdda 0 mk_bitcell",
+        drawn or f".include {ROOT}/circuits/mk_bitcell.sp", "",
+        "* one cell at the supply where the enrollment reading is taken",
+        f"vvdda vdda 0 dc {metastable:.6f} ac 1", f"x1 0 0 0 vdda 0 {'mk_bitcell_drawn' if drawn else 'mk_bitcell'}",
         f".nodeset v(x1.q)={metastable / 2:.6f} v(x1.qb)={metastable / 2:.6f}", "",
         "* one rppd unit fed by an ideal current, to show that the kit's resistor makes thermal noise",
         "ir 0 rn dc 1u ac 1", "xrcheck rn 0 0 rppd w=0.5e-6 l=10e-6", "",
@@ -432,7 +435,7 @@ def main():
         enrolled, relative, gain, metastable = enrollment(search)
         found = dict(ends(search, enrolled, relative), enroll=enrolled)
         session.close()
-        noise = noise_figures(batch(noise_deck(header, metastable), folder, "noise"))
+        noise = noise_figures(batch(noise_deck(header, netlist, metastable), folder, "noise"))
     except (OSError, BenchError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         if session:

@@ -14,10 +14,10 @@ PERIOD_NS = 20.0
 DISCHARGE = 2
 PRESET = 3
 RELEASE = 4
-# VDDA_OK at the slowest corner (297.8 ns after PWR_EN at ss, -40 C, header bench at every corner by hand at
-# commit 819c00c, with the drawn columns' vdda wiring) and two cycles more; the clearing access and the read of
-# the start-up word follow
-RAMP_CYCLES = 17
+# VDDA_OK at the slowest corner (305.4 ns after PWR_EN at ss, -40 C, header bench in the CI run of commit
+# 7c97e01, with the drawn columns' vdda wiring of 31.7 fF each) and two cycles more, 345.4 ns, within 18 cycles
+# (360 ns); the clearing access and the read of the start-up word follow
+RAMP_CYCLES = 18
 # rows read through Q after each power-up; the other rows are compared at the cell nodes
 READS = 1
 READBACK_ROWS = 2

@@ -269,7 +269,7 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
    * - PWR_EN to VDDA_OK
      - 
      - 305.4 ns (ss, -40 C)
-     - within the 300 ns that the ramp's 17 cycles leave before their last two (missed, see the pending list)
+     - within the 320 ns that the ramp's 18 cycles leave before their last two
      - schematic header, drawn columns' vdda wiring as load
      - A
    * - stable fraction at code 2

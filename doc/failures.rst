@@ -480,7 +480,8 @@ VDDA_OK later than the ramp cycles allow
    drawn columns' wiring as its load, now gives VDDA_OK 305.4 ns after PWR_EN at ss, -40 C (297.8 ns before; CI
    run of commit 7c97e01). The macro schedule's 17 ramp cycles were sized for VDDA_OK and two cycles more, and
    now leave 1.7 cycles. The macro runs of that CI run still read every word correctly (no late or missed
-   reads), with the first word at ss sample 2 one cycle later (352.8 ns). Fix, not yet run: 18 ramp cycles.
+   reads), with the first word at ss sample 2 one cycle later (352.8 ns). Fix: 18 ramp cycles (360 ns), which
+   leave two cycles after 305.4 ns; each macro run grows by three cycles, 60 ns.
 
 Model end readings at 85 C on the drawn cell
    With the drawn cell, the model's masked error at ff and fs sample 2 rose to 42.1 and 49.5 % (CI run of commit
@@ -563,3 +564,41 @@ Model against the array once the cell was balanced
    met but close to the limit. A bitline load equal to the extracted BL (19.8 fF in place of 8 fF) changed no
    figure. What still separates the model's 100 cells from the array's 256 is open; with 100 cells the
    model's stable fraction alone varies by a few points from one draw to the next.
+
+Model power-ups resolved and read at each cell's own time
+   Every power-up of a search copy of the model bench ran until each cell had resolved, and each cell was read
+   from a pair of power-ups at the first point where either difference passed 0.1 V (runs by hand on the
+   extracted column's cell, netlists of `signoff sim signoff/modest_key.toml model --corner tt` at commit
+   3132b17, the ff header taken from the CI run of commit 7c97e01). Found:
+
+   - Accuracy. At ff sample 2, 85 C and 1.32 V, a resolved pair 4 mV either side of the bench's enrolled flip
+     points gave readings that power-ups 1 mV either side of them confirmed (opposite values) for 47 of 100
+     cells, against 2 of 100 for the bench's own end reading; its drift spread was 10.7 mV against 22.0 mV and
+     its drift slope -0.23 against -0.87. So the masked error of the bench at ff sample 2 (42.1 %) is the
+     bench's reading, as the waveforms had shown, and overstates.
+   - Stops. A stop on a tree of max and abs B sources over the cells stopped the simulator ('Timestep too
+     small') at 222.3 ns at -40 C and 1.08 V with zero skew (tt, sample 1); the same deck without the tree ran
+     to 300 ns, and one with smooth sums of the differences did too. But with no B source at all, stopping on
+     VDDA and raising the level with `delete` and `resume` until every cell had resolved, the fine pair still
+     stopped at 182.0 ns (tt, sample 1, third power-up), at 189.8 ns with a 0.75 ns step, and at 163.9 ns at
+     ff sample 2; at -40 C backward Euler (maxord 1), reltol 1e-3, plain resistors for the rppd units and the
+     trapezoidal rule all stopped between 206 and 223 ns. In both stops whose waveforms were written out, a
+     cell was snapping and its falling node was reaching 0 V at the last accepted point (cell 14's q at
+     1.5 mV, and cell 49's qb at -1.8 mV), and Newton failed at every step down to 6e-22 s, so the failure is
+     in the device equations at that state, not in the step. One NMOS of the cell driven alone through the
+     same crossing (1 fF, 200 uA either way) ran through. Cause not found.
+   - CPU. A resolved power-up takes about 17 s at tt against 14 s for an early one, and a pair at every
+     condition makes twelve power-ups, about 1.6 times the bench: some 240 s a run at tt against the 180 s
+     aimed at, and the tap-width fault's ten reruns on two cores would add about ten minutes to CI. A 1 ns
+     maximum step cut the time points of a power-up by a quarter but not its CPU (143.9 s against 137.6 s,
+     whole bench, tt, sample 1), so the cost of a point is in its Newton iterations.
+
+   Not kept: the bench keeps its early reading, with the misreading of the hot ends in the pending row
+   model_search.
+
+Model noise taken on the schematic cell
+   The model bench's cells deck simulated the drawn cell while its noise deck still took the schematic one.
+   The noise deck now takes the same cell; at tt sample 1 the node noise at the metastable point is 1.80 mV
+   (27 C) and 1.99 mV (85 C) on the drawn cell against 2.34 and 2.58 mV on the schematic one (by hand, the
+   netlist of `signoff sim ... model --corner tt` at commit 3132b17), since the drawn nodes carry their wiring
+   and junctions.
