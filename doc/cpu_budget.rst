@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 7c97e01 with an empty HOME (2026-12-25; 6,084 s of wall time on 8 cores, its spec check 5,329 s and its faults 691 s, with nothing else running). Each figure is the cpu_s that the run
+Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 9c6b2cc with an empty HOME (2026-12-25; 7,157 s of wall time on 8 cores, its spec check 6,090 s and its faults 985 s; one hand run of about four minutes on one core overlapped its last minutes, when at most six cores were busy). Each figure is the cpu_s that the run
 printed at its end: the user and system time of its ngspice processes, or of the compiles, simulations
 and flow of a command bench. Post scripts, tables, layout and unit tests are not counted.
 
@@ -14,67 +14,67 @@ and flow of a command bench. Post scripts, tables, layout and unit tests are not
      - CPU s, total
    * - column
      - 10
-     - 15 to 21
-     - 184
+     - 19 to 28
+     - 221
    * - agreement
      - 2
-     - 686 to 694
-     - 1381
+     - 774 to 808
+     - 1581
    * - flow
      - 1
-     - 222 to 222
-     - 222
+     - 285 to 285
+     - 285
    * - header
      - 10
-     - 131 to 156
-     - 1448
+     - 152 to 194
+     - 1709
    * - leakage
      - 2
-     - 696 to 712
-     - 1408
+     - 830 to 848
+     - 1678
    * - macro
      - 10
-     - 2287 to 2589
-     - 24490
+     - 2685 to 2931
+     - 28135
    * - macro_seq
      - 2
-     - 1347 to 1400
-     - 2747
+     - 1558 to 1569
+     - 3127
    * - model
      - 10
-     - 130 to 200
-     - 1637
+     - 176 to 230
+     - 2007
    * - release
      - 3
-     - 757 to 882
-     - 2470
+     - 831 to 950
+     - 2679
    * - rsnm
      - 20
-     - 20 to 32
-     - 545
+     - 20 to 33
+     - 490
    * - sequencer
      - 1
      - 0 to 0
      - 0
    * - stability
      - 4
-     - 914 to 1244
-     - 4256
+     - 1086 to 1548
+     - 5125
    * - write_margin
      - 4
-     - 20 to 20
-     - 80
+     - 21 to 31
+     - 107
    * - rsnm under fault access_pulldown_swapped
      - 20
-     - 17 to 25
-     - 398
+     - 20 to 25
+     - 456
    * - sequencer under fault sequencer_same_polarity
      - 1
      - 0 to 0
      - 0
    * - model under fault skew_tap_width
      - 10
-     - 120 to 160
-     - 1357
+     - 166 to 219
+     - 1933
 
-Total: 42624 CPU seconds, 710 core-minutes, against a budget of 200.
+Total: 49535 CPU seconds, 826 core-minutes, against a budget of 200.

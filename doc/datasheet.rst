@@ -273,20 +273,20 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - schematic header, drawn columns' vdda wiring as load
      - A
    * - stable fraction at code 2
-     - 37.4 % (fs)
-     - 55.0 % (sf)
+     - 37.0 % (fs)
+     - 54.8 % (sf)
      - at least 50 %
      - model, drawn cell
      - A
    * - masked bit error at code 2, -40 to 85 C, 1.08 to 1.32 V
-     - 0.075 % (ss)
-     - 49.5 % (fs)
+     - 0.009 % (sf)
+     - 49.2 % (fs)
      - at most 1 %
      - model, drawn cell
      - A
    * - model against the array, stable fraction, tt
-     - 5.14 pp
-     - 9.94 pp
+     - 5.01 pp
+     - 9.75 pp
      - at most 10 pp
      - model and extracted column
      - A
@@ -315,8 +315,8 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - extracted column
      - A
    * - retention leakage, ff, 85 C, 1.32 V (stretch)
-     - 1495 nA
-     - 1508 nA
+     - 1478 nA
+     - 1513 nA
      - at most 400 nA
      - schematic
      - A
@@ -326,7 +326,9 @@ code sweep in run A (plot below) no code from 0 to 5 meets both at every corner.
 cell, taken from the extracted column. It reads its flip points before they settle, and at 85 C at ff and fs
 one cell that runs away early makes it read every cell at a lower VDDA than at enrollment, which is where the
 masked errors of 42 and 49 % come from, so these figures are not final; both rows stand open on the pending
-list. The skew error at release is missed at every corner on the extracted column: at tt and ss it is the gain
+list. At ff sample 2, 85 C and 1.32 V, power-ups 1 mV either side of the bench's end readings took opposite
+values for 2 of 100 cells, against 47 of 100 for readings of each cell at its own time from resolved power-ups,
+which the bench cannot yet afford (design failures). The skew error at release is missed at every corner on the extracted column: at tt and ss it is the gain
 loss of the release (each node keeps about nine tenths of its skew), and at ff the cells regenerate on their
 skew, in its own direction, before VDDA reaches 0.3 V (design failures). The drawn cell's earlier offset
 toward 1 is gone, since each node now has the same capacitance to both rails: the plain start-up words of run
@@ -334,7 +336,7 @@ A hold 122 to 140 ones of 256 at every corner. The retention leakage is a stretc
 
 Runs:
 
-- A: `.ci/run` on a fresh clone of commit 7c97e01 with an empty HOME, read from its run folders and signoff's
+- A: `.ci/run` on a fresh clone of commit 9c6b2cc with an empty HOME, read from its run folders and signoff's
   tables: `signoff run` on signoff/mk_column.toml (SIGNOFF PASS) and on signoff/modest_key.toml (SIGNOFF OPEN,
   every miss on the pending list).
 - B: a copy of the macro bench cut after the read-back, on the schematic column with 8 fF a bitline, by hand

@@ -481,7 +481,9 @@ VDDA_OK later than the ramp cycles allow
    run of commit 7c97e01). The macro schedule's 17 ramp cycles were sized for VDDA_OK and two cycles more, and
    now leave 1.7 cycles. The macro runs of that CI run still read every word correctly (no late or missed
    reads), with the first word at ss sample 2 one cycle later (352.8 ns). Fix: 18 ramp cycles (360 ns), which
-   leave two cycles after 305.4 ns; each macro run grows by three cycles, 60 ns.
+   leave two cycles after 305.4 ns; each macro run grows by three cycles, 60 ns. In the CI run of commit
+   9c6b2cc every macro run had 0 function errors, the header bench still gave 305.4 ns, and the first words
+   came at the same times as before (211.4 to 352.8 ns), since the macro's own hold logic waits for VDDA_OK.
 
 Model end readings at 85 C on the drawn cell
    With the drawn cell, the model's masked error at ff and fs sample 2 rose to 42.1 and 49.5 % (CI run of commit
@@ -585,13 +587,27 @@ Model power-ups resolved and read at each cell's own time
      trapezoidal rule all stopped between 206 and 223 ns. In both stops whose waveforms were written out, a
      cell was snapping and its falling node was reaching 0 V at the last accepted point (cell 14's q at
      1.5 mV, and cell 49's qb at -1.8 mV), and Newton failed at every step down to 6e-22 s, so the failure is
-     in the device equations at that state, not in the step. One NMOS of the cell driven alone through the
-     same crossing (1 fF, 200 uA either way) ran through. Cause not found.
+     in where the solve starts, not in the step. One NMOS of the cell driven alone through the same crossing
+     (1 fF, 200 uA either way) ran through. The cause is the one found for the step pacer (Maximum step of
+     0.1 ns only where a cell or latch regenerates, above): a cell that snaps within one 0.5 ns step makes that
+     step's Newton solve run away (a B source over the cells saw a node difference of 3e62 V in one such
+     solve), and ngspice evaluates the kit's OSDI devices at the last Newton iterate, with no predicted or
+     restored node voltages after a rejected step (read in ngspice's OSDI load routine), so every shorter step
+     starts from the runaway iterate and fails too. A storage node holds far less charge than chgtol, so the
+     truncation error never shortens the step before a snap; chgtol 1e-16 ran through in an earlier hand run
+     at about twice the CPU (Model search that reads each cell after it resolves, above).
    - CPU. A resolved power-up takes about 17 s at tt against 14 s for an early one, and a pair at every
      condition makes twelve power-ups, about 1.6 times the bench: some 240 s a run at tt against the 180 s
      aimed at, and the tap-width fault's ten reruns on two cores would add about ten minutes to CI. A 1 ns
      maximum step cut the time points of a power-up by a quarter but not its CPU (143.9 s against 137.6 s,
      whole bench, tt, sample 1), so the cost of a point is in its Newton iterations.
+
+   - Early reading in two stages. Reading the same end again from power-ups centred on the bench's first end
+     reading (ff sample 2, 85 C, 1.32 V; one power-up with the alternating offsets, and a pair), so that no
+     cell runs away early, still read the cells at 111 ns, VDDA 0.27 to 0.28 V, against a median of 0.36 V at
+     the cells' own readings; power-ups 1 mV either side confirmed 9 and 7 of 100 cells. At 85 C the cells
+     decide late in the ramp relative to where the first of them leaves the linear range, so no common
+     reading time serves.
 
    Not kept: the bench keeps its early reading, with the misreading of the hot ends in the pending row
    model_search.

@@ -74,21 +74,23 @@ every row that is not met. In short, at the runs named there:
 | read current at 50 MHz, tt | 95.3 to 98.4 uA | at most 150 uA | met |
 | read noise margin, worst of 512 cells | 112.4 mV (fs, 85 C) | at least 80 mV | met |
 | VDDA 10 to 90 %, drawn columns' load | 133 (ff, 85 C) to 242 ns (ss, -40 C) | 120 to 300 ns | met |
-| stable fraction at code 2 (model, drawn cell) | 37.4 (fs) to 55.0 % (sf) | at least 50 % | missed at tt sample 1, ff and fs (pending) |
-| masked bit error at code 2 (model, drawn cell) | 0.075 (ss) to 49.5 % (fs) | at most 1 % | missed at tt sample 2, ff and fs (pending; the largest figures are the bench's early reading at 85 C) |
+| stable fraction at code 2 (model, drawn cell) | 37.0 (fs) to 54.8 % (sf) | at least 50 % | missed at tt, ff and fs (pending) |
+| masked bit error at code 2 (model, drawn cell) | 0.009 (sf) to 49.2 % (fs) | at most 1 % | missed at tt sample 2, ff and fs (pending; the largest figures are the bench's early reading at 85 C) |
 | stable cells that change value, datasheet code | 0 (ss), 0 (ff) | at most 2 | met |
-| model against the array, tt | 9.94 and 5.14 pp | at most 10 pp | met |
+| model against the array, tt | 9.75 and 5.01 pp | at most 10 pp | met |
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met |
 | sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations | at least 0 | met |
 | authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met |
 | release skew error at VDDA = 0.3 V, extracted column | 8.49 (tt) to 284.5 mV (ff) | at most 2.3 mV | missed (pending; the release's gain loss, and at ff the cells regenerate before 0.3 V) |
-| retention leakage (stretch) | 1495 to 1508 nA | at most 400 nA | missed (pending) |
+| retention leakage (stretch) | 1478 to 1513 nA | at most 400 nA | missed (pending) |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit 7c97e01 with an empty HOME, which
-exited 0 after 6,084 s of wall time on 8 cores: SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the
-macro, every miss on the pending list. That is just over the 100 minutes aimed at (`cpu_budget` on the pending
-list). The plain start-up words of its macro runs hold 122 to 140 ones of 256 at every corner, now that each
-cell node has the same capacitance to both rails (design failures).
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 9c6b2cc with an empty HOME, which
+exited 0 after 7,157 s of wall time on 8 cores: SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the
+macro, every miss on the pending list. That is over the 100 minutes aimed at (`cpu_budget` on the pending
+list): every bench but the read noise margin took 8 to 42 % more CPU than in the run of commit 7c97e01
+(6,084 s), the macro runs 15 % more for 4 % more time points (tt sample 1), while the longer ramp reaches
+only the macro and leakage benches, so most of it is the machine's speed under load. The plain start-up words of its macro runs hold 122 to 140 ones of 256 at every
+corner, now that each cell node has the same capacitance to both rails (design failures).
 
 The three planted circuit and logic faults and the layout fault are [[fault]] entries of the configurations:
 access and pull-down widths swapped (read noise margin, caught), the skew string's tap units at half width (the
