@@ -328,9 +328,10 @@ one cell that runs away early makes it read every cell at a lower VDDA than at e
 masked errors of 42 and 49 % come from, so these figures are not final; both rows stand open on the pending
 list. At ff sample 2, 85 C and 1.32 V, power-ups 1 mV either side of the bench's end readings took opposite
 values for 2 of 100 cells, against 47 of 100 for readings of each cell at its own time from resolved power-ups,
-which the bench cannot yet afford (design failures). The skew error at release is missed at every corner on the extracted column: at tt and ss it is the gain
-loss of the release (each node keeps about nine tenths of its skew), and at ff the cells regenerate on their
-skew, in its own direction, before VDDA reaches 0.3 V (design failures). The drawn cell's earlier offset
+which the bench cannot yet afford (design failures). The skew error at release is missed at every corner on
+the extracted column: at ss the release keeps 0.87 of the skew, at tt it keeps all of it at codes 0 and 2
+(0.95 at code 15) but the cells amplify it by 1.35 at the datasheet code before VDDA reaches 0.3 V, and at ff
+they regenerate on it, in its own direction, before 0.3 V (design failures). The drawn cell's earlier offset
 toward 1 is gone, since each node now has the same capacitance to both rails: the plain start-up words of run
 A hold 122 to 140 ones of 256 at every corner. The retention leakage is a stretch row and is missed.
 

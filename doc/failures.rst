@@ -618,3 +618,18 @@ Model noise taken on the schematic cell
    (27 C) and 1.99 mV (85 C) on the drawn cell against 2.34 and 2.58 mV on the schematic one (by hand, the
    netlist of `signoff sim ... model --corner tt` at commit 3132b17), since the drawn nodes carry their wiring
    and junctions.
+
+Release figure at tt: the cells' own gain, not the release's loss
+   The pending row and the datasheet put release_skew_error at tt and ss down to the gain loss of the release.
+   The release bench also prints each case's node difference at the ramp's start, and in the CI run of commit
+   9c6b2cc (release post logs, extracted column, no mismatch) the two corners differ. At ss the difference at
+   the ramp's start is 0.87 of the skew at code 15 (58.7 of 67.5 mV) and 0.86 at the datasheet code, and it
+   is the same at 0.3 V: the release's gain loss. At tt it is 0.95 of the skew at code 15 (71.3 of 75.0 mV)
+   and all of it at codes 0 and 2 (14.2 of 14.1 mV), but by 0.3 V it has grown to 83.5 mV (1.11) and 18.9 mV
+   (1.35): in the waveforms of cell 3 of column 12 the difference holds at 13.9 mV until the ramp starts at
+   160 ns and then rises with VDDA (14.9 mV at 0.14 V, 17.4 at 0.22 V, 19.0 at 0.30 V), as both nodes are
+   lifted by the pull-ups' subthreshold current and the pair already amplifies at tt, 27 C. So at tt the
+   figure at 0.3 V measures the cells' own gain before 0.3 V, which the review's check at that level takes
+   for skew error; at ff, 85 C the same gain takes the cells all the way before 0.3 V. Not changed: the
+   row's level is the review's, and the start figures (release_err_start_mv, 3.73 mV at tt and 8.86 mV at
+   ss) show what the release itself leaves.

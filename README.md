@@ -81,7 +81,7 @@ every row that is not met. In short, at the runs named there:
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 | met |
 | sequencer slack, routing | setup 4.020 ns, hold 0.064 ns, 0 violations | at least 0 | met |
 | authentication through the sequencer (d_cosim), tt | 0 errors | 0 | met |
-| release skew error at VDDA = 0.3 V, extracted column | 8.49 (tt) to 284.5 mV (ff) | at most 2.3 mV | missed (pending; the release's gain loss, and at ff the cells regenerate before 0.3 V) |
+| release skew error at VDDA = 0.3 V, extracted column | 8.49 (tt) to 284.5 mV (ff) | at most 2.3 mV | missed (pending; at ss the release's gain loss, at tt the cells' own gain before 0.3 V, and at ff the cells regenerate before 0.3 V) |
 | retention leakage (stretch) | 1478 to 1513 nA | at most 400 nA | missed (pending) |
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit 9c6b2cc with an empty HOME, which
