@@ -600,7 +600,11 @@ Model power-ups resolved and read at each cell's own time
      condition makes twelve power-ups, about 1.6 times the bench: some 240 s a run at tt against the 180 s
      aimed at, and the tap-width fault's ten reruns on two cores would add about ten minutes to CI. A 1 ns
      maximum step cut the time points of a power-up by a quarter but not its CPU (143.9 s against 137.6 s,
-     whole bench, tt, sample 1), so the cost of a point is in its Newton iterations.
+     whole bench, tt, sample 1), so the cost of a point is in its Newton iterations. Control edges of 1 ns
+     in place of 0.1 ns at the fixture's buffers left the time points (542 against 544 in the first power-up)
+     and the CPU (197.1 against 196.0 s, two runs side by side) as they were, and the figures within 0.1 point.
+     The same bench took 137.6 s alone in the morning and 196.0 s beside one other run in the afternoon, so a
+     run's CPU on this machine moves by more than any of these changes.
 
    - Early reading in two stages. Reading the same end again from power-ups centred on the bench's first end
      reading (ff sample 2, 85 C, 1.32 V; one power-up with the alternating offsets, and a pair), so that no
