@@ -603,8 +603,9 @@ Model power-ups resolved and read at each cell's own time
      whole bench, tt, sample 1), so the cost of a point is in its Newton iterations. Control edges of 1 ns
      in place of 0.1 ns at the fixture's buffers left the time points (542 against 544 in the first power-up)
      and the CPU (197.1 against 196.0 s, two runs side by side) as they were, and the figures within 0.1 point.
-     The same bench took 137.6 s alone in the morning and 196.0 s beside one other run in the afternoon, so a
-     run's CPU on this machine moves by more than any of these changes.
+     The same bench at tt sample 1 took 137.6 s at 08:30 (`signoff sim`, the two samples side by side) and
+     196.0 s three hours later beside one other run, so a run's CPU on this machine moves by more than any of
+     these changes.
 
    - Early reading in two stages. Reading the same end again from power-ups centred on the bench's first end
      reading (ff sample 2, 85 C, 1.32 V; one power-up with the alternating offsets, and a pair), so that no
