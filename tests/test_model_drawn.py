@@ -34,3 +34,13 @@ def test_cell_with_a_device_missing_fails():
 def test_netlist_without_column_fails():
     with pytest.raises(model_bench.BenchError, match="no mk_column"):
         model_bench.drawn_cell("* nothing\n")
+
+
+def test_noise_deck_takes_the_cell_of_the_cells_deck():
+    drawn = model_bench.noise_deck("header.spice", CASES / "extracted.spice", 0.5)
+    assert ".subckt mk_bitcell_drawn bl blb wl vdda vss" in drawn.splitlines()
+    assert "x1 0 0 0 vdda 0 mk_bitcell_drawn" in drawn.splitlines()
+    assert "mk_bitcell.sp" not in drawn
+    schematic = model_bench.noise_deck("header.spice", CASES / "schematic.spice", 0.5)
+    assert "x1 0 0 0 vdda 0 mk_bitcell" in schematic.splitlines()
+    assert any(line.startswith(".include") and line.endswith("circuits/mk_bitcell.sp") for line in schematic.splitlines())
