@@ -638,3 +638,15 @@ Release figure at tt: the cells' own gain, not the release's loss
    for skew error; at ff, 85 C the same gain takes the cells all the way before 0.3 V. Not changed: the
    row's level is the review's, and the start figures (release_err_start_mv, 3.73 mV at tt and 8.86 mV at
    ss) show what the release itself leaves.
+
+A charge tolerance that sees the storage nodes, in place of the short step
+   With chgtol at 1e-15 C the truncation error shortens the step where a storage node moves, which let both
+   reproduced stalls of the model's resolved power-ups run through (above). The same setting with a 0.5 ns
+   maximum step was tried by hand on copies of CI run folders of commit 9c6b2cc. The header bench at ss, -40 C
+   took 94.2 s of CPU against 180.6 s for its CI deck run beside it, with VDDA_OK at 305.33 against 305.38 ns,
+   the turn-on at 19.35 against 19.41 ns and the peak header current within 0.5 %. The macro bench at ss sample
+   2 took 2,502 s against 2,685 s in CI (where eight runs shared the machine) and read its start-up word and
+   clock to read data as before (2.749 against 2.763 ns), but its enrollment broke: 137 order errors and 2
+   missed reads, 139 function errors. So the macro's skewed power-ups still need the 0.1 ns step, as recorded
+   for the step pacer, and the setting saves little there; the tt run was stopped after 48 minutes of CPU.
+   Nothing changed in the project.
