@@ -74,6 +74,13 @@ def drawn_cell(netlist_text):
     return "\n".join(lines + [".ends"]) + "\n"
 
 
+def bench_cell(netlist):
+    """The cell that the model's decks simulate, from the netlist file: the drawn cell's subcircuit (None for a
+    schematic column, whose cell comes from circuits/mk_bitcell.sp) and the name to instantiate."""
+    drawn = drawn_cell(Path(netlist).read_text())
+    return drawn, "mk_bitcell_drawn" if drawn else "mk_bitcell"
+
+
 def fixture(cells=CELLS, source_um=2.0, cell_name="mk_bitcell"):
     """The cells, each on its own bitline pair and skew sources, under the decoder's release and the header's ramp.
 
@@ -215,8 +222,7 @@ def spread_sources(cells):
 
 def cells_deck(header, netlist, cells=CELLS):
     saves = " ".join(f"v(x{cell}.q) v(x{cell}.qb)" for cell in range(cells))
-    drawn = drawn_cell(Path(netlist).read_text())
-    cell_name = "mk_bitcell_drawn" if drawn else "mk_bitcell"
+    drawn, cell_name = bench_cell(netlist)
     return "\n".join([f"modest-key model: flip points of {cells} cells", f".include {header}", f".include {netlist}",
                       drawn or "* no extracted column: the schematic cell", ".param supply=1.2",
                       fixture(cells, cell_name=cell_name), *spread_sources(cells), "",
@@ -373,12 +379,12 @@ def string_map(text):
 
 def noise_deck(header, netlist, metastable):
     """The cell of the cells deck, the drawn one when the netlist holds the extracted column."""
-    drawn = drawn_cell(Path(netlist).read_text())
+    drawn, cell_name = bench_cell(netlist)
     return "\n".join([
         "modest-key model: differential node noise at the metastable point", f".include {header}",
         drawn or f".include {ROOT}/circuits/mk_bitcell.sp", "",
         "* one cell at the supply where the enrollment reading is taken",
-        f"vvdda vdda 0 dc {metastable:.6f} ac 1", f"x1 0 0 0 vdda 0 {'mk_bitcell_drawn' if drawn else 'mk_bitcell'}",
+        f"vvdda vdda 0 dc {metastable:.6f} ac 1", f"x1 0 0 0 vdda 0 {cell_name}",
         f".nodeset v(x1.q)={metastable / 2:.6f} v(x1.qb)={metastable / 2:.6f}", "",
         "* one rppd unit fed by an ideal current, to show that the kit's resistor makes thermal noise",
         "ir 0 rn dc 1u ac 1", "xrcheck rn 0 0 rppd w=0.5e-6 l=10e-6", "",
