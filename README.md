@@ -89,8 +89,9 @@ exited 0 after 7,157 s of wall time on 8 cores: SIGNOFF PASS for the drawn colum
 macro, every miss on the pending list. That is over the 100 minutes aimed at (`cpu_budget` on the pending
 list): every bench but the read noise margin took 8 to 42 % more CPU than in the run of commit 7c97e01
 (6,084 s), the macro runs 15 % more for 4 % more time points (tt sample 1), while the longer ramp reaches
-only the macro and leakage benches, so most of it is the machine's speed under load. The plain start-up words of its macro runs hold 122 to 140 ones of 256 at every
-corner, now that each cell node has the same capacitance to both rails (design failures).
+only the macro and leakage benches, so most of it is the machine's speed under load. The plain start-up words
+of its macro runs hold 122 to 140 ones of 256 at every corner, now that each cell node has the same
+capacitance to both rails (design failures).
 
 The three planted circuit and logic faults and the layout fault are [[fault]] entries of the configurations:
 access and pull-down widths swapped (read noise margin, caught), the skew string's tap units at half width (the
