@@ -615,7 +615,8 @@ Model power-ups resolved and read at each cell's own time
      reading time serves.
 
    Not kept: the bench keeps its early reading, with the misreading of the hot ends in the pending row
-   model_search.
+   model_search. Fix, not yet made: the resolved own-time search with chgtol 1e-15 set in its session (A
+   charge tolerance that sees the storage nodes, below), once its twelve power-ups fit a CPU budget.
 
 Model noise taken on the schematic cell
    The model bench's cells deck simulated the drawn cell while its noise deck still took the schematic one.
