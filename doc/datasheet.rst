@@ -181,8 +181,11 @@ The sequencer (rtl/mk_sequencer.sv) runs these procedures on the macro's clock a
      - the macro's pins, moved on the falling clock edge; skew is the datasheet code
 
 VDDA_OK passes a two-register synchroniser, and each ramp lasts until it is seen and then two cycles more, so
-the first word follows the ramp of the part and not a fixed count. Q is taken on the falling edge after each
-read. The sequencer keeps two bits a cell between power-ups, t1 and the stable mark so far.
+the first word follows the ramp of the part and not a fixed count. The sequencer therefore reads row 0 at the
+seventh rising edge after VDDA_OK, five cycles later than the macro can with CE held high from PWR_EN (its
+clearing access at the first edge, row 0 at the second): two synchroniser edges, the edge at which RAMP sees
+VDDA_OK and two SETTLE cycles come before the sequencer's clearing access. Q is taken on the falling edge after
+each read. The sequencer keeps two bits a cell between power-ups, t1 and the stable mark so far.
 
 The datasheet skew code is 2 (VSK = 3·VDD/256, 14.1 mV at 1.20 V), given once in circuits/datasheet_skew.param.
 The start-up error model does not yet find a code that meets both the stable fraction and the masked error at
@@ -224,7 +227,7 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
      - at most 5 ns
      - schematic
      - B
-   * - PWR_EN to the first valid start-up word
+   * - PWR_EN to the first valid start-up word, CE held high from PWR_EN
      - 211.4 ns (ff)
      - 352.8 ns (ss)
      - at most 1000 ns

@@ -70,7 +70,7 @@ every row that is not met. In short, at the runs named there:
 | bitline split, weakest of 16 cells, extracted column | 0.041 (ff) to 0.117 ns (ss) | at most 0.9 ns | met at every corner |
 | function, whole macro, extracted column | 0 errors at every corner and sample | 0 | met |
 | clock to read data, extracted column | 1.402 (ff) to 2.763 ns (ss) | at most 5 ns | met |
-| PWR_EN to the first start-up word | 211.4 (ff) to 352.8 ns (ss) | at most 1000 ns | met |
+| PWR_EN to the first start-up word, CE held high from PWR_EN | 211.4 (ff) to 352.8 ns (ss) | at most 1000 ns | met |
 | read current at 50 MHz, tt | 95.3 to 98.4 uA | at most 150 uA | met |
 | read noise margin, worst of 512 cells | 112.4 mV (fs, 85 C) | at least 80 mV | met |
 | VDDA 10 to 90 %, drawn columns' load | 133 (ff, 85 C) to 242 ns (ss, -40 C) | 120 to 300 ns | met |
