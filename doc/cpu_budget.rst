@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 9c6b2cc with an empty HOME (2026-12-25; 7,157 s of wall time on 8 cores, its spec check 6,090 s and its faults 985 s; one hand run of about four minutes on one core overlapped its last minutes, when at most six cores were busy). Each figure is the cpu_s that the run
+Written by benches/cpu_budget.py from the run logs of .ci/run on a fresh clone of commit 5057394 with an empty HOME (2026-12-26; 7,332 s of wall time on 8 cores, its spec check 6,313 s and its faults 937 s; nothing else ran on the machine but a few seconds of log reads). Each figure is the cpu_s that the run
 printed at its end: the user and system time of its ngspice processes, or of the compiles, simulations
 and flow of a command bench. Post scripts, tables, layout and unit tests are not counted.
 
@@ -14,67 +14,67 @@ and flow of a command bench. Post scripts, tables, layout and unit tests are not
      - CPU s, total
    * - column
      - 10
-     - 19 to 28
-     - 221
+     - 17 to 26
+     - 206
    * - agreement
      - 2
-     - 774 to 808
-     - 1581
+     - 729 to 761
+     - 1490
    * - flow
      - 1
-     - 285 to 285
-     - 285
+     - 251 to 251
+     - 251
    * - header
      - 10
-     - 152 to 194
-     - 1709
+     - 178 to 243
+     - 2072
    * - leakage
      - 2
-     - 830 to 848
-     - 1678
+     - 834 to 834
+     - 1668
    * - macro
      - 10
-     - 2685 to 2931
-     - 28135
+     - 2803 to 3134
+     - 29613
    * - macro_seq
      - 2
-     - 1558 to 1569
-     - 3127
+     - 1716 to 1717
+     - 3434
    * - model
      - 10
-     - 176 to 230
-     - 2007
+     - 156 to 203
+     - 1771
    * - release
      - 3
-     - 831 to 950
-     - 2679
+     - 957 to 1122
+     - 3097
    * - rsnm
      - 20
-     - 20 to 33
-     - 490
+     - 19 to 27
+     - 479
    * - sequencer
      - 1
      - 0 to 0
      - 0
    * - stability
      - 4
-     - 1086 to 1548
-     - 5125
+     - 950 to 1328
+     - 4515
    * - write_margin
      - 4
-     - 21 to 31
-     - 107
+     - 25 to 29
+     - 110
    * - rsnm under fault access_pulldown_swapped
      - 20
-     - 20 to 25
-     - 456
+     - 21 to 31
+     - 477
    * - sequencer under fault sequencer_same_polarity
      - 1
      - 0 to 0
      - 0
    * - model under fault skew_tap_width
      - 10
-     - 166 to 219
-     - 1933
+     - 151 to 212
+     - 1825
 
-Total: 49535 CPU seconds, 826 core-minutes, against a budget of 200.
+Total: 51006 CPU seconds, 850 core-minutes, against a budget of 200.
