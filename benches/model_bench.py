@@ -26,11 +26,10 @@ ACCESS_PAIR_F = 0.6e-15
 # columns (31.7 fF each in the column's extraction) and about 1.2 fF a cell
 ARRAY_GRID_F = 300e-15 + 16 * 31.7e-15
 CELL_SUPPLY_F = 1.2e-15
-PRESET_NS = 2.0
-BREAK_NS = 2.0
-SETTLE_NS = 8.0
+RELEASE_AT_NS = 2.0
 RELEASE_NS = 80.0
-RELEASE_AT_NS = PRESET_NS + 2 * BREAK_NS + SETTLE_NS
+EDGE_NS = 0.1
+SUPPLY = 1.2
 
 
 def row_of(cell):
@@ -88,14 +87,12 @@ def fixture(cells=CELLS, source_um=2.0, cell_name="mk_bitcell"):
     own source behind about the string's source resistance at code 2 (rppd, 1.2 kohm) and a skew switch of
     mk_precharge's size."""
     lines = [f".include {ROOT}/circuits/mk_bitcell.sp", f".include {STDCELL}", ""]
-    lines += ["* supplies", "vdd vdd 0 {supply}", "vio vio 0 {supply}", ""]
+    values = sources(SUPPLY)
+    lines += ["* supplies", source_line("vdd", "vdd", values["vdd"]), source_line("vio", "vio", values["vio"]), ""]
+    # every power-up starts from the operating point with hold, the skew lines and preset high: the state that the
+    # preset's edges settled into, within a few microvolts, for three tenths of a power-up's Newton iterations
     lines += ["* control through kit buffers, edges of 100 ps",
-              f".param t_preset={PRESET_NS}n t_lines={PRESET_NS + BREAK_NS}n t_open={PRESET_NS + 2 * BREAK_NS}n",
-              f".param t_release={RELEASE_AT_NS}n t_ramp={RELEASE_AT_NS + RELEASE_NS}n",
-              "vhold hold_a 0 pwl(0 0 {t_preset} 0 {t_preset+0.1n} {supply})",
-              "vlines lines_a 0 pwl(0 0 {t_lines} 0 {t_lines+0.1n} {supply})",
-              "vpreset preset_a 0 pwl(0 0 {t_open} 0 {t_open+0.1n} {supply} {t_release} {supply} {t_release+0.1n} 0)",
-              "vpwr pwr_a 0 pwl(0 0 {t_ramp} 0 {t_ramp+0.1n} {supply})",
+              *(source_line(f"v{node}", f"{node}_a", values[f"v{node}"]) for node in ("hold", "lines", "preset", "pwr")),
               "xbhold hold hold_a vio 0 sg13g2_buf_1",
               "xblines lines lines_a vio 0 sg13g2_buf_1",
               "xbpreset preset preset_a vio 0 sg13g2_buf_1",
@@ -123,15 +120,34 @@ def fixture(cells=CELLS, source_um=2.0, cell_name="mk_bitcell"):
     return "\n".join(lines) + "\n"
 
 
+def sources(supply):
+    """The fixture's sources at a supply: the rails, hold and the skew lines steady, preset falling at the release
+    and the header's enable rising after it; each a DC value or the points of a PWL."""
+    release, ramp, edge = RELEASE_AT_NS * 1e-9, (RELEASE_AT_NS + RELEASE_NS) * 1e-9, EDGE_NS * 1e-9
+    return {"vdd": supply, "vio": supply, "vhold": supply, "vlines": supply,
+            "vpreset": (0, supply, release, supply, release + edge, 0), "vpwr": (0, 0, ramp, 0, ramp + edge, supply)}
+
+
+def points(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def source_line(name, node, value):
+    return f"{name} {node} 0 " + (f"pwl({points(value)})" if isinstance(value, tuple) else f"dc {value:g}")
+
+
+def alter_sources(supply):
+    return [f"alter @{name}[pwl] = [ {points(value)} ]" if isinstance(value, tuple) else f"alter {name} dc={value:g}"
+            for name, value in sources(supply).items()]
+
+
 CONDITIONS = (("enroll", 27.0, 1.2), ("cold_low", -40.0, 1.08), ("cold_high", -40.0, 1.32), ("hot_low", 85.0, 1.08),
               ("hot_high", 85.0, 1.32))
 # a 0.5 ns step gave the flip points of a 0.1 ns run within 0.4 mV and their drifts within 0.25 mV at a third of
 # its CPU time; a run stops before any cell snaps, where the kit's runaway was seen
 STEP_NS = 0.5
-# a power-up ends once the largest node difference passes STOP_V, before any cell snaps, and the flip points are
-# read at the last time point at which every difference is still under LINEAR_V, where they are close to linear
-# in the applied skew
-STOP_V = 0.15
+# a power-up ends at the first time point at which the largest node difference passes LINEAR_V, before any cell
+# snaps, and the flip points are read at the last point before it, where they are close to linear in the skew
 LINEAR_V = 0.1
 BOUND_NS = 400.0
 COARSE_V = 4e-3
@@ -224,7 +240,7 @@ def cells_deck(header, netlist, cells=CELLS):
     saves = " ".join(f"v(x{cell}.q) v(x{cell}.qb)" for cell in range(cells))
     drawn, cell_name = bench_cell(netlist)
     return "\n".join([f"modest-key model: flip points of {cells} cells", f".include {header}", f".include {netlist}",
-                      drawn or "* no extracted column: the schematic cell", ".param supply=1.2",
+                      drawn or "* no extracted column: the schematic cell",
                       fixture(cells, cell_name=cell_name), *spread_sources(cells), "",
                       "* temperature probe, checked against each condition", "btemp tsense 0 v=temper", "",
                       f".save v(vdda) v(vdd) v(tsense) v(spread) {saves}", ".end", ""])
@@ -261,13 +277,13 @@ class Search:
         self.ramp_s = (RELEASE_AT_NS + RELEASE_NS) * 1e-9
 
     def condition(self, name, temperature, supply):
-        # reset reloads the corner's .temp, so the temperature is set after it. delete also drops the saves, which
-        # are set again with the stop
+        # the sources and temperature are altered in place, since a reset would parse the whole deck again (about
+        # 6 s of CPU); they give the same waveforms as a reset. delete also drops the saves, which are set again
         nodes = ["v(vdda)", "v(vdd)", "v(tsense)", "v(spread)"] + [f"v(x{cell}.{side})" for cell in range(self.cells)
                                                                     for side in ("q", "qb")]
         saves = [f"save {' '.join(nodes[start:start + 40])}" for start in range(0, len(nodes), 40)]
-        self.session.run([f"alterparam supply={supply}", "reset", f"option temp={temperature}", "delete all"] + saves
-                         + [f"stop when v(spread) > {STOP_V}"])
+        self.session.run(alter_sources(supply) + [f"option temp={temperature}", "delete all"] + saves
+                         + [f"stop when v(spread) > {LINEAR_V}"])
         self.where = (name, temperature, supply)
 
     def powerup(self, skews):
