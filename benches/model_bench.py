@@ -369,15 +369,17 @@ def ends(search, enrolled, relative):
 
 def string_deck(header, netlist):
     lines = ["modest-key model: VSK of every skew code at 27 C and 1.20 V", f".include {header}", f".include {netlist}",
-             f".include {STDCELL}", "", "vdd vdd 0 1.2", "ven en_a 0 1.2"]
-    lines += [f"vs{bit} s{bit}_a 0 0" for bit in range(4)]
+             f".include {STDCELL}", "", "vdd vdd 0 1.2", "ven en_a 0 1.2", "vcode code 0 0"]
+    # the codes are one DC sweep, so that each starts from the solution of the code before (a third of the
+    # iterations of an op from scratch each), and each bit is decoded from the swept code
+    lines += [f"bs{bit} s{bit}_a 0 v=1.2*(floor(v(code)/{2 ** bit}+1e-3)-2*floor(v(code)/{2 ** (bit + 1)}+1e-3))"
+              for bit in range(4)]
     lines += ["xben ref_en en_a vdd 0 sg13g2_buf_1"]
     lines += [f"xbs{bit} skew{bit} s{bit}_a vdd 0 sg13g2_buf_1" for bit in range(4)]
     lines += ["xref ref_en skew0 skew1 skew2 skew3 vsk vz vdd 0 mk_skew_ref", "* bitlines behind their skew switches",
-              "cvsk vsk 0 0.5p", "cvz vz 0 0.5p", "", ".control", "option temp=27"]
+              "cvsk vsk 0 0.5p", "cvz vz 0 0.5p", "", ".control", "option temp=27", "dc vcode 0 15 1"]
     for code in range(16):
-        lines += [f"alter vs{bit} dc={1.2 * (code >> bit & 1)}" for bit in range(4)]
-        lines += ["op", f"let vsk_c{code} = v(vsk)", f"let vz_c{code} = v(vz)", f"print vsk_c{code} vz_c{code}"]
+        lines += [f"let vsk_c{code} = v(vsk)[{code}]", f"let vz_c{code} = v(vz)[{code}]", f"print vsk_c{code} vz_c{code}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
