@@ -89,8 +89,8 @@ def fixture(cells=CELLS, source_um=2.0, cell_name="mk_bitcell"):
     lines = [f".include {ROOT}/circuits/mk_bitcell.sp", f".include {STDCELL}", ""]
     values = sources(SUPPLY)
     lines += ["* supplies", source_line("vdd", "vdd", values["vdd"]), source_line("vio", "vio", values["vio"]), ""]
-    # every power-up starts from the operating point with hold, the skew lines and preset high: the state that the
-    # preset's edges settled into, within a few microvolts, for three tenths of a power-up's Newton iterations
+    # every power-up starts from the operating point with hold, the skew lines and preset high; the preset's edges,
+    # which took three tenths of a power-up's Newton iterations, settled into the same state within a few microvolts
     lines += ["* control through kit buffers, edges of 100 ps",
               *(source_line(f"v{node}", f"{node}_a", values[f"v{node}"]) for node in ("hold", "lines", "preset", "pwr")),
               "xbhold hold hold_a vio 0 sg13g2_buf_1",
