@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/modest_key.toml
-STIMULI := build/macro/stimulus.inc build/leakage/stimulus.inc build/release/stimulus.inc build/powerup/stimulus.inc
+STIMULI := $(foreach bench,macro leakage,build/$(bench)/player_table.svh build/$(bench)/bound.inc) \
+	build/release/stimulus.inc build/powerup/stimulus.inc
 
 .PHONY: all macro setup stimuli decks tables crossings budget plots test unit signoff pending clean rtl flow cosim
 
@@ -29,7 +30,7 @@ $(TABLES) &: modest_key/tables.py signoff/modest_key.limits.toml
 	$(PYTHON) -m modest_key.tables build/tables
 
 # the whole macro at the typical corner: start-up word, mask and figures
-macro: setup stimuli
+macro: setup stimuli cosim
 	signoff sim $(CONFIG) macro --corner tt
 
 # each block's shortest bench at the crossings of the ranges that CI's corners leave out; not part of CI
@@ -62,12 +63,18 @@ flow:
 # POWERUPS=3 compiles an enrollment, whose run is over the CPU cap of a macro run
 SKEW_CODE = $(shell sed -n 's/^\.param datasheet_skew *= *\([0-9][0-9]*\).*/\1/p' circuits/datasheet_skew.param)
 COSIM := build/macro_seq/cosim/macro_seq
+PLAYERS := build/macro/cosim/player build/leakage/cosim/player
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(PLAYERS)
 
 $(COSIM): rtl/mk_sequencer.sv benches/macro_seq.sv circuits/datasheet_skew.param
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s macro_seq -Pmacro_seq.SKEW_CODE=$(SKEW_CODE) -Pmacro_seq.POWERUPS=1 rtl/mk_sequencer.sv benches/macro_seq.sv
+
+# the pin players of the macro and leakage benches, each with the table that benches/stimulus.py writes
+$(PLAYERS): build/%/cosim/player: benches/player.sv build/%/player_table.svh
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s player -I build/$* benches/player.sv
 
 # the datasheet's plots from the last sign-off run in build/, named by RUN="..."
 plots:

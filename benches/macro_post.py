@@ -9,20 +9,22 @@ from pathlib import Path
 from modest_key import mask, readout
 
 
-def clock_to_data(log):
-    found = re.findall(r"(?m)^t_clk_q_ns\s*=\s*(\S+)", log.read_text())
+def printed_ns(text, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
     if not found:
-        raise readout.WaveformError(f"{log}: no t_clk_q_ns")
+        raise readout.WaveformError(f"run.log: no {name}")
     return float(found[-1]) * 1e-9
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    schedule = json.loads(Path("build/macro/schedule.json").read_text())
+    plan = json.loads(Path("build/macro/schedule.json").read_text())
     try:
-        waves = readout.read_waveforms(folder / "macro.dat")
-        figures, enrollment = readout.evaluate(waves, schedule, vdd, clock_to_data(folder / "run.log"))
+        log = (folder / "run.log").read_text()
+        schedule = readout.played(plan, log)
+        waves = readout.read_waveforms(folder / "macro.dat", end=printed_ns(log, "t_end_ns"))
+        figures, enrollment = readout.evaluate(waves, schedule, vdd, printed_ns(log, "t_clk_q_ns"))
     except (OSError, readout.WaveformError) as error:
         print(f"macro_post: {error}", file=sys.stderr)
         return 1

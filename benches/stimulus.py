@@ -1,8 +1,8 @@
 """Input vectors of the macro-level benches, and the schedules that their post scripts read.
 
 Usage: python3 benches/stimulus.py OUTDIR
-Writes OUTDIR/BENCH/stimulus.inc and OUTDIR/BENCH/schedule.json for the benches macro and leakage, which drive the
-macro's pins, and release and powerup, which drive the array core alone.
+Writes OUTDIR/BENCH/player_table.svh and OUTDIR/BENCH/schedule.json for the benches macro and leakage, whose pins
+are played through d_cosim, and OUTDIR/BENCH/stimulus.inc for release and powerup, which drive the array core alone.
 """
 
 import json
@@ -14,9 +14,10 @@ PERIOD_NS = 20.0
 DISCHARGE = 2
 PRESET = 3
 RELEASE = 4
-# VDDA_OK at the slowest corner (305.4 ns after PWR_EN at ss, -40 C, header bench in the CI run of commit
-# 7c97e01, with the drawn columns' vdda wiring of 31.7 fF each) and two cycles more, 345.4 ns, within 18 cycles
-# (360 ns); the clearing access and the read of the start-up word follow
+# the player holds each ramp until it sees VDDA_OK at a falling clock edge, then plays the clearing access, the
+# reads and the cycle that lands the last word, and a ramp lasts at most RAMP_CYCLES + 1 + READS cycles; so VDDA_OK
+# must be seen within 17 cycles (340 ns) of PWR_EN, and it comes 305.4 ns after PWR_EN at ss, -40 C (header bench
+# in the CI run of commit 7c97e01, with the drawn columns' vdda wiring of 31.7 fF each)
 RAMP_CYCLES = 18
 # rows read through Q after each power-up; the other rows are compared at the cell nodes
 READS = 1
@@ -49,8 +50,11 @@ def pattern(row):
 
 
 class Schedule:
+    """Entries of a player's table, one clock cycle each but for a held ramp, which lasts until VDDA_OK."""
+
     def __init__(self):
         self.cycles = []
+        self.holds = {}
         self.state = dict.fromkeys(PINS, 0)
         self.events = {"powerups": [], "writes": [], "readback": []}
 
@@ -64,8 +68,8 @@ class Schedule:
     def bus(name, width, value):
         return {f"{name}{bit}": value >> bit & 1 for bit in range(width)}
 
-    def powerup(self, mode, code, reads=0, prelude=True):
-        """Discharge, preset, release and ramp. With reads, CE stays high from PWR_EN on and the address steps
+    def powerup(self, mode, code, reads=1, prelude=True):
+        """Discharge, preset, release and ramp. CE stays high from PWR_EN on and the player steps the address
         through the rows, so the macro's own hold logic picks the clearing access and the first read.
 
         Without the prelude a plain power-up ramps after one idle cycle. That is only for a run that starts from
@@ -77,24 +81,20 @@ class Schedule:
         if not prelude and (skewed or self.cycles):
             raise ValueError("only a plain power-up from the operating point may leave out its prelude")
         for _ in range(DISCHARGE if prelude else 1):
-            self.cycle(clock=bool(reads), pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
+            self.cycle(pwr_en=0, preset=0, ce=0, we=0, ref_en=0)
         preset = release = None
         if prelude:
-            preset = self.cycle(clock=bool(reads), preset=1, ref_en=int(skewed),
-                                **self.bus("skew_mode", 2, MODES[mode]), **self.bus("skew", 4, code))
+            preset = self.cycle(preset=1, ref_en=int(skewed), **self.bus("skew_mode", 2, MODES[mode]),
+                                **self.bus("skew", 4, code))
             for _ in range(PRESET - 1):
-                self.cycle(clock=bool(reads))
-            release = self.cycle(clock=bool(reads), preset=0)
+                self.cycle()
+            release = self.cycle(preset=0)
             for _ in range(RELEASE - 1):
-                self.cycle(clock=bool(reads))
-        ramp = len(self.cycles)
-        addresses = []
-        for number in range(RAMP_CYCLES + 1 + reads):
-            row = number % 16 if reads else 0
-            addresses.append(row)
-            self.cycle(clock=bool(reads), pwr_en=1, ce=int(bool(reads)), **self.bus("a", 4, row))
+                self.cycle()
+        ramp = self.cycle(pwr_en=1, ce=1, **self.bus("a", 4, 0))
+        self.holds[ramp] = {"after": 2 + reads, "limit": RAMP_CYCLES + 1 + reads}
         self.events["powerups"].append({"mode": mode, "preset": preset, "release": release, "ramp": ramp,
-                                        "addresses": addresses, "reads": reads})
+                                        "reads": reads})
 
     def write_and_read(self):
         self.cycle(ref_en=0, **self.bus("skew_mode", 2, 0))
@@ -103,23 +103,27 @@ class Schedule:
         for row in range(READBACK_ROWS):
             self.events["readback"].append(self.cycle(ce=1, we=0, **self.bus("a", 4, row)))
 
-    def sources(self, edge_ns=0.1):
-        """One PWL source a pin onto node PIN_a, in units of the deck's parameter level, with 100 ps edges."""
-        times = [0.0]
-        states = [dict.fromkeys(PINS, 0)]
+    def bound_cycles(self):
+        """Cycles of the longest run, every ramp held to its limit."""
+        return len(self.cycles) + sum(hold["limit"] - 1 for hold in self.holds.values())
+
+    def player_table(self, name):
+        """The table that benches/player.sv includes: each entry's pins, top bit first as on the player's output,
+        and the hold of each ramp (the cycles after VDDA_OK is seen, and the most cycles it may last)."""
+        order = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(3, -1, -1)] + [f"d{bit}" for bit in range(15, -1, -1)] \
+            + ["pwr_en", "preset", "skew_mode1", "skew_mode0"] + [f"skew{bit}" for bit in range(3, -1, -1)] + ["ref_en"]
+        lines = [f"// pins of the {name} bench, one entry a cycle; written by benches/stimulus.py",
+                 f"localparam int ENTRIES = {len(self.cycles)};", "",
+                 "function automatic logic [31:0] entry_pins(input int entry);", "    case (entry)"]
         for number, state in enumerate(self.cycles):
-            times += [(number + 0.5) * PERIOD_NS, (number + 1) * PERIOD_NS]
-            states += [dict(state, clk=0), state]
-        times.append((len(self.cycles) + 0.5) * PERIOD_NS)
-        states.append(dict(self.cycles[-1], clk=0, ce=0))
-        lines = []
-        for pin in PINS:
-            points, level = ["0 0"], 0
-            for time, state in zip(times, states):
-                if state[pin] != level:
-                    points += [f"{time:.3f}n {{{level}*level}}", f"{time + edge_ns:.3f}n {{{state[pin]}*level}}"]
-                    level = state[pin]
-            lines.append(f"v{pin} {pin}_a 0 pwl({' '.join(points)})")
+            lines.append(f"        {number}: entry_pins = 32'b{''.join(str(state[pin]) for pin in order)};")
+        lines += ["        default: entry_pins = '0;", "    endcase", "endfunction", "",
+                  "function automatic int entry_after(input int entry);", "    case (entry)"]
+        lines += [f"        {number}: entry_after = {hold['after']};" for number, hold in self.holds.items()]
+        lines += ["        default: entry_after = 0;", "    endcase", "endfunction", "",
+                  "function automatic int entry_limit(input int entry);", "    case (entry)"]
+        lines += [f"        {number}: entry_limit = {hold['limit']};" for number, hold in self.holds.items()]
+        lines += ["        default: entry_limit = 0;", "    endcase", "endfunction"]
         return "\n".join(lines) + "\n"
 
 
@@ -141,7 +145,7 @@ def leakage(code):
     """A plain power-up from the operating point and its clearing access, then the clock stops with the array
     holding its start-up state. The sequence of phases is the macro bench's to run."""
     schedule = Schedule()
-    schedule.powerup("plain", code, reads=1, prelude=False)
+    schedule.powerup("plain", code, reads=READS, prelude=False)
     schedule.cycle(ce=0)
     for _ in range(IDLE):
         schedule.cycle(clock=False)
@@ -219,12 +223,14 @@ def main(argv):
         schedule = make(code)
         out = Path(argv[1]) / name
         out.mkdir(parents=True, exist_ok=True)
-        info = dict(schedule.events, period_ns=PERIOD_NS, cycles=len(schedule.cycles), code=code,
-                    patterns=[pattern(row) for row in range(16)], stop_ns=(len(schedule.cycles) + 1) * PERIOD_NS)
-        (out / "stimulus.inc").write_text(f"* input sources of the {name} bench, written by benches/stimulus.py\n"
-                                          + schedule.sources() + f".param stop_ns={info['stop_ns']:g}\n")
+        info = dict(schedule.events, period_ns=PERIOD_NS, entries=len(schedule.cycles), code=code,
+                    patterns=[pattern(row) for row in range(16)],
+                    stop_ns=(schedule.bound_cycles() + 1) * PERIOD_NS)
+        (out / "player_table.svh").write_text(schedule.player_table(name))
+        (out / "bound.inc").write_text(f"* longest run of the {name} bench, written by benches/stimulus.py\n"
+                                       f".param stop_ns={info['stop_ns']:g}\n")
         (out / "schedule.json").write_text(json.dumps(info, indent=1) + "\n")
-        print(f"{name}: {len(schedule.cycles)} cycles, {info['stop_ns']:.0f} ns, skew code {code}")
+        print(f"{name}: {len(schedule.cycles)} entries, at most {info['stop_ns']:.0f} ns, skew code {code}")
 
     # mode and code from the deck's parameters mode0, mode1 and code
     for name, cycles in (("release", CROSSING_CYCLES), ("powerup", RESOLVED_CYCLES)):

@@ -272,7 +272,7 @@ mismatch with fixed seeds, two samples a corner. The runs are named below the ta
    * - PWR_EN to VDDA_OK
      - 
      - 305.4 ns (ss, -40 C)
-     - within the 320 ns that the ramp's 18 cycles leave before their last two
+     - within the 340 ns after which the macro bench's ramp of at most 20 cycles still holds its clearing access and read
      - schematic header, drawn columns' vdda wiring as load
      - A
    * - stable fraction at code 2

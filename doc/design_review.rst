@@ -201,7 +201,7 @@ corner against the plans for the drawn column, the model and the sequencer added
      - serious
      - One absolute cap of 2,700 s of CPU a macro run. The sequencer's wait on VDDA_OK ends fast corners
        early. If three recorded attempts leave the sequencer-driven run over the cap, the macro bench keeps
-       its PWL sources and the sequencer drives a bench of its own at tt, with a pending row that gives the
+       stimuli of its own and the sequencer drives a bench of its own at tt, with a pending row that gives the
        CPU figure.
      - per-run CPU in the CPU budget document; the wall time of the CI run
    * - 26
@@ -212,7 +212,9 @@ corner against the plans for the drawn column, the model and the sequencer added
      - serious
      - Ramp cycles cut from 19 to 17 by the header's VDDA_OK on the drawn column; the project's two longest rows
        queued right after the locked rows; the plain power-up keeps its preset and release, because the release's wordline fall moves
-       the cell nodes (design failures). The total is still over 100 minutes and stays on the pending list.
+       the cell nodes (design failures). The macro and leakage benches play their pins through d_cosim and hold
+       each ramp only until VDDA_OK, and the model bench starts each power-up from the settled preset. The total
+       is still over 100 minutes and stays on the pending list.
      - the CI run of commit b3dc8d1: exit 0 after 6,747 s (spec check 5,829 s, faults 835 s), 777
        core-minutes in the CPU budget document
    * - 27

@@ -651,3 +651,24 @@ A charge tolerance that sees the storage nodes, in place of the short step
    missed reads, 139 function errors. So the macro's skewed power-ups still need the 0.1 ns step, as recorded
    for the step pacer, and the setting saves little there; the tt run was stopped after 48 minutes of CPU.
    Nothing changed in the project.
+
+Pins played through d_cosim, each ramp held until VDDA_OK
+   The macro and leakage benches now take their pins from a player (benches/player.sv) that ngspice runs in
+   Icarus through d_cosim, with the table that benches/stimulus.py writes, and keep the PSP devices' truncation
+   tolerance with xtrtol (d_cosim costing two fifths more time points, above). Each ramp is held until the player
+   sees VDDA_OK at a falling clock edge, then the clearing access, the read and the cycle that lands its word are
+   played, and a ramp never lasts longer than the 20 cycles of the fixed ramp. Two first cuts failed.
+   - The 33 outputs went out as one port. ngspice's Icarus shim reads one 32-bit word of a port's value, so in
+     a 33-node test deck (by hand) the top bit, the done flag, never reached its node and the others moved by
+     one. The leakage runs at ff of that cut spent over 1,100 s of CPU in the shim's step routine (perf on the
+     running process) and were stopped. The done flag now has a port of its own.
+   - The player kept its own time with Verilog delays. Both macro runs at tt stopped at 1,040 ns, a rising clock
+     edge, with 'Error: time reversal (1.04e-06->1.039987738e-06) in Icarus Shim VPI!' (signoff sim, macro, tt,
+     samples 1 and 2): ngspice stepped back after Icarus had already run to the edge. The player now moves its
+     outputs only on edges of a clock source in the deck, as the sequencer of the macro_seq bench does, and
+     passes that clock to the clock pin in the cycles that clock.
+   With the delay-timed player the leakage runs at ff stopped at 390 ns against 560 ns and took 563 and 568 s
+   of CPU against 834 s in the CI run of commit 5057394, at 1505.3 and 1489.5 nA (signoff sim, leakage, ff,
+   samples 1 and 2). A copy of the tt deck of that CI run with the fixed ramp cut to the 13 cycles that tt
+   needs ran 1,580 ns in 23,875 time points against 29,795 for the 1,880 ns of the full schedule (macro, tt,
+   sample 1, by hand).

@@ -1,4 +1,4 @@
-"""Function figures of the macro bench, from its sampled waveforms and its input schedule.
+"""Function figures of the macro bench, from its sampled waveforms and the schedule that its player ran.
 
 The waveform file is ngspice's wrdata output with wr_singlescale and wr_vecnames set: a header of names, then one
 row a time point on a fixed grid.
@@ -6,6 +6,7 @@ row a time point on a fixed grid.
 
 import bisect
 import math
+import re
 
 from modest_key import mask
 
@@ -14,7 +15,8 @@ class WaveformError(ValueError):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, end=None):
+    """The waveforms up to an end time, past which a stopped run's linearized rows are padding."""
     with open(path) as stream:
         header = stream.readline().split()
         if len(header) < 2:
@@ -27,10 +29,13 @@ def read_waveforms(path):
             if len(words) != len(header):
                 raise WaveformError(f"{path}: line {number} has {len(words)} values, {len(header)} expected")
             try:
-                for column, word in zip(columns, words):
-                    column.append(float(word))
+                values = [float(word) for word in words]
             except ValueError:
                 raise WaveformError(f"{path}: line {number} is not numeric") from None
+            if end is not None and values[0] > end:
+                break
+            for column, value in zip(columns, values):
+                column.append(value)
     if len(columns[0]) < 2:
         raise WaveformError(f"{path}: fewer than two time points")
     if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
@@ -88,6 +93,29 @@ def cell_states(waves, time, vdd, top=MACRO):
 
 def word(waves, time, vdd):
     return [int(waves.at(f"v(q{column})", time) > vdd / 2) for column in range(mask.COLUMNS)]
+
+
+PLAYER_LINE = re.compile(r"(?m)^player: cycle (\d+) entry (\d+) address (\d+)\s*$")
+
+
+def played(plan, log):
+    """The schedule that the player ran, from the lines it printed: each entry of the plan on its clock cycles,
+    and each ramp's addresses."""
+    lines = [tuple(int(word) for word in found) for found in PLAYER_LINE.findall(log)]
+    if [cycle for cycle, _, _ in lines] != list(range(len(lines))):
+        raise WaveformError("the player's cycles do not run from 0 without a gap")
+    cycles = {}
+    for cycle, entry, address in lines:
+        cycles.setdefault(entry, []).append((cycle, address))
+    if sorted(cycles) != list(range(plan["entries"])) or [entry for _, entry, _ in lines] != sorted(
+            entry for _, entry, _ in lines):
+        raise WaveformError(f"the player did not play the {plan['entries']} entries of its table in order")
+    first = lambda entry: None if entry is None else cycles[entry][0][0]
+    powerups = [dict(powerup, preset=first(powerup["preset"]), release=first(powerup["release"]),
+                     ramp=first(powerup["ramp"]), addresses=[address for _, address in cycles[powerup["ramp"]]])
+                for powerup in plan["powerups"]]
+    return dict(plan, powerups=powerups, writes=[first(entry) for entry in plan["writes"]],
+                readback=[first(entry) for entry in plan["readback"]], cycles=len(lines))
 
 
 def clock_edge(schedule, cycle):

@@ -180,3 +180,42 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(readout.WaveformError):
         readout.read_waveforms(path)
+
+
+def test_padding_past_the_end_is_dropped(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a)\n 0 0\n 1e-9 1.2\n 2e-9 0\n 3e-9 0\n")
+    waves = readout.read_waveforms(path, end=1.5e-9)
+    assert waves.time == [0.0, 1e-9]
+
+
+def player_log(entries):
+    """The lines of a player that played each entry a given number of times, the held ones stepping the address."""
+    lines, cycle = [], 0
+    for entry, times in enumerate(entries):
+        for count in range(times):
+            lines.append(f"player: cycle {cycle} entry {entry} address {count % 16 if times > 1 else 0}")
+            cycle += 1
+    return "\n".join(lines) + "\n"
+
+
+PLAN = {"period_ns": 20.0, "entries": 6, "writes": [3], "readback": [4], "patterns": [0x5555],
+        "powerups": [{"mode": "plain", "preset": None, "release": None, "ramp": 1, "reads": 1}]}
+
+
+def test_played_schedule():
+    schedule = readout.played(PLAN, "noise = 1\n" + player_log([1, 19, 1, 1, 1, 1]))
+    (powerup,) = schedule["powerups"]
+    assert powerup["ramp"] == 1
+    assert powerup["addresses"] == [number % 16 for number in range(19)]
+    assert schedule["writes"] == [21] and schedule["readback"] == [22]
+    assert schedule["cycles"] == 24
+    assert PLAN["powerups"][0]["ramp"] == 1 and "addresses" not in PLAN["powerups"][0]
+
+
+@pytest.mark.parametrize("log", ["", player_log([1, 3, 1, 1, 1]),
+                                 player_log([1, 3, 1, 1, 1, 1]).replace("cycle 2 ", "cycle 9 "),
+                                 player_log([1, 3, 1, 1, 1, 1]).replace("entry 3 ", "entry 5 ")])
+def test_player_log_that_does_not_fit_fails(log):
+    with pytest.raises(readout.WaveformError):
+        readout.played(PLAN, log)

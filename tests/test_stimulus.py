@@ -1,5 +1,7 @@
 """Schedules of the macro and leakage benches."""
 
+import re
+
 import pytest
 
 from benches import stimulus
@@ -40,3 +42,27 @@ def test_only_a_first_plain_power_up_leaves_out_its_prelude():
     schedule.powerup("plain", 2)
     with pytest.raises(ValueError):
         schedule.powerup("plain", 2, prelude=False)
+
+
+def test_ramps_are_held_entries():
+    schedule = stimulus.macro(2)
+    ramps = [powerup["ramp"] for powerup in schedule.events["powerups"]]
+    assert sorted(schedule.holds) == ramps
+    for ramp in ramps:
+        assert schedule.cycles[ramp]["pwr_en"] == 1 and schedule.cycles[ramp]["ce"] == 1
+        # the clearing access, the read and the cycle that lands its word, within the fixed ramp of the slowest corner
+        assert schedule.holds[ramp] == {"after": 2 + stimulus.READS, "limit": stimulus.RAMP_CYCLES + 1 + stimulus.READS}
+    assert schedule.bound_cycles() == len(schedule.cycles) + 3 * (stimulus.RAMP_CYCLES + stimulus.READS)
+
+
+def test_player_table_holds_every_entry():
+    schedule = stimulus.macro(2)
+    table = schedule.player_table("macro")
+    pins = re.findall(r"(?m)^ +(\d+): entry_pins = 32'b([01]{32});$", table)
+    assert [int(number) for number, _ in pins] == list(range(len(schedule.cycles)))
+    # top bit the clock, then CE; PWR_EN is bit 8
+    for (_, bits), state in zip(pins, schedule.cycles):
+        assert (bits[0], bits[1], bits[31 - 8]) == (str(state["clk"]), str(state["ce"]), str(state["pwr_en"]))
+    assert f"localparam int ENTRIES = {len(schedule.cycles)};" in table
+    limits = re.findall(r"(?m)^ +(\d+): entry_limit = (\d+);$", table)
+    assert [int(number) for number, _ in limits] == sorted(schedule.holds)

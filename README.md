@@ -106,7 +106,7 @@ command bench); post scripts, tables, layout and unit tests are not counted.
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file (`mk_macro` over `mk_ctrl` and `mk_array`, which holds the header, skew reference, decoder and columns), and `datasheet_skew.param`, the datasheet skew code |
-| `benches/` | ngspice decks and their post scripts; `stimulus.py` writes the input vectors and the schedule, `decks.py` the repeated netlists, `macro_fixture.inc` and `array_fixture.inc` hold the macro and the array core with their input buffers, `cpu_seconds.py` prints each run's CPU time and `cpu_budget.py` totals it, `model_bench.py` and `agreement.py` are the model's command benches, `sequencer/` holds the sequencer's Icarus benches and the behavioural macro, `datasheet_plots.py` draws the datasheet's plots |
+| `benches/` | ngspice decks and their post scripts; `stimulus.py` writes the input vectors and the schedule, `player.sv` plays the pins of the macro and leakage benches through d_cosim and holds each ramp until VDDA_OK, `decks.py` the repeated netlists, `macro_fixture.inc` and `array_fixture.inc` hold the macro and the array core with their input buffers, `cpu_seconds.py` prints each run's CPU time and `cpu_budget.py` totals it, `model_bench.py` and `agreement.py` are the model's command benches, `sequencer/` holds the sequencer's Icarus benches and the behavioural macro, `datasheet_plots.py` draws the datasheet's plots |
 | `modest_key/` | mask scoring, waveform readout, release figures, read and write margins, sizing tables, the start-up error model |
 | `layout/` | the gdstk script of the drawn column and the script of its picture |
 | `rtl/` | `mk_sequencer.sv`, the SystemVerilog sequencer of the three power-ups |
