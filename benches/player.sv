@@ -1,10 +1,11 @@
 // pins of the macro and leakage benches, played one table entry a clock cycle through d_cosim
 // a held entry (a ramp) repeats, stepping the address, until VDDA_OK is seen at a falling edge and its cycles
 // after that are played, or until its limit
-// every output moves on an edge of the bench's clock, never after a delay of the player's own: ngspice can step
-// back in time after Icarus has moved on, which the shim reports as a time reversal and which voids the run
+// every output moves on an edge of the bench's clock, never after a delay of the player's own, and the time
+// precision is 1 ns: ngspice steps back by up to one step (0.1 ns) after it has run Icarus forward, and the
+// shim reports a step back of more than one unit of precision as a time reversal, which voids the run
 // d_cosim takes the ports in order, each with its top bit on the first node, and passes 32 bits a port
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module player (
     input  logic        tick,

@@ -657,7 +657,7 @@ Pins played through d_cosim, each ramp held until VDDA_OK
    Icarus through d_cosim, with the table that benches/stimulus.py writes, and keep the PSP devices' truncation
    tolerance with xtrtol (d_cosim costing two fifths more time points, above). Each ramp is held until the player
    sees VDDA_OK at a falling clock edge, then the clearing access, the read and the cycle that lands its word are
-   played, and a ramp never lasts longer than the 20 cycles of the fixed ramp. Two first cuts failed.
+   played, and a ramp never lasts longer than the 20 cycles of the fixed ramp. Three first cuts failed.
    - The 33 outputs went out as one port. ngspice's Icarus shim reads one 32-bit word of a port's value, so in
      a 33-node test deck (by hand) the top bit, the done flag, never reached its node and the others moved by
      one. The leakage runs at ff of that cut spent over 1,100 s of CPU in the shim's step routine (perf on the
@@ -667,6 +667,16 @@ Pins played through d_cosim, each ramp held until VDDA_OK
      samples 1 and 2): ngspice stepped back after Icarus had already run to the edge. The player now moves its
      outputs only on edges of a clock source in the deck, as the sequencer of the macro_seq bench does, and
      passes that clock to the clock pin in the cycles that clock.
+   - With outputs on the clock's edges alone, one macro run of ten still printed 'Error: time reversal
+     (1.130072e-06->1.130066078e-06) in Icarus Shim VPI!' at a falling edge of the clock (CI run of commit
+     67326f6, macro, ss, sample 1), which voids the run, though its post script, run by hand on its waveforms,
+     gave the start-up word, mask and figures of the CI run of commit 5057394 with no function error. The shim
+     runs Icarus forward to the time of an input event within a step that ngspice may still shorten, and it
+     reports any step back of more than one unit of the time precision, then 1 ps. The player now has a
+     precision of 1 ns, longer than the 0.1 ns maximum step, so ngspice never steps back past it. Icarus then
+     takes an input edge at the next whole nanosecond, so every pin, the clock pin among them, moves about
+     0.9 ns after the deck's clock edge (a test deck by hand), the same for all of them. The macro_seq bench
+     keeps the 1 ps precision of the sequencer's RTL and has not shown the error in its CI runs.
    With the delay-timed player the leakage runs at ff stopped at 390 ns against 560 ns and took 563 and 568 s
    of CPU against 834 s in the CI run of commit 5057394, at 1505.3 and 1489.5 nA (signoff sim, leakage, ff,
    samples 1 and 2). A copy of the tt deck of that CI run with the fixed ramp cut to the 13 cycles that tt
