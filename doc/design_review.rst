@@ -213,9 +213,9 @@ corner against the plans for the drawn column, the model and the sequencer added
      - Ramp cycles cut from 19 to 17 by the header's VDDA_OK on the drawn column; the project's two longest rows
        queued right after the locked rows; the plain power-up keeps its preset and release, because the release's wordline fall moves
        the cell nodes (design failures). The macro and leakage benches play their pins through d_cosim and hold
-       each ramp only until VDDA_OK, and the model bench starts each power-up from the settled preset. The total
-       is still over 100 minutes and stays on the pending list.
-     - the CI run of commit b3dc8d1: exit 0 after 6,747 s (spec check 5,829 s, faults 835 s), 777
+       each ramp only until VDDA_OK, and the model bench starts each power-up from the settled preset. The run now
+       fits 100 minutes; its CPU is still over the 200 core-minutes of the budget and stays on the pending list.
+     - the CI run of commit cb5bf64: exit 0 after 5,763 s (spec check 5,145 s, faults 529 s), 663
        core-minutes in the CPU budget document
    * - 27
      - The drawn cell leans toward 1. The cross-coupling bars put q beside the pull-ups' vdda contact and the

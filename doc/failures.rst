@@ -677,6 +677,10 @@ Pins played through d_cosim, each ramp held until VDDA_OK
      takes an input edge at the next whole nanosecond, so every pin, the clock pin among them, moves about
      0.9 ns after the deck's clock edge (a test deck by hand), the same for all of them. The macro_seq bench
      keeps the 1 ps precision of the sequencer's RTL and has not shown the error in its CI runs.
+   In the CI run of commit cb5bf64 the ten macro runs took 2,055 to 2,681 s of CPU against 2,803 to 3,134 s in
+   that of commit 5057394, with no function error, the same start-up word in every run and the same mask in
+   eight; at ff sample 1 and tt sample 2 one marginal cell's skewed power-up resolved the other way, so the
+   stable count moved from 98 to 99 and from 113 to 112. The leakage runs took 459 and 460 s.
    With the delay-timed player the leakage runs at ff stopped at 390 ns against 560 ns and took 563 and 568 s
    of CPU against 834 s in the CI run of commit 5057394, at 1505.3 and 1489.5 nA (signoff sim, leakage, ff,
    samples 1 and 2). A copy of the tt deck of that CI run with the fixed ramp cut to the 13 cycles that tt
